@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# Makefile : set-up, main run and tests of antrate
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS   := ngspice iverilog vvp $(SIGNOFF)
+
+.PHONY: setup main test pytest signoff rtl hold-never-tracks clean
+
+# ------------------------------------------------------------ set-up
+setup:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# ------------------------------------------------------------ main run
+# The whole circuit with its logic at the typical corner, decoded.
+main: setup
+	$(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt
+
+# ------------------------------------------------------------ tests
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------ logic
+rtl: build/rtl/antrate_dig_cosim.vvp
+
+build/rtl/antrate_dig_cosim.vvp: rtl/antrate_dig.sv rtl/antrate_dig_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------ recorded runs
+# A hold that never tracks, in a patched copy, to show that win_rms_pct
+# sees stage 2. The figure is recorded in doc/runs.rst.
+hold-never-tracks: setup
+	rm -rf build/variants/hold_never_tracks
+	mkdir -p build/variants/hold_never_tracks
+	git ls-files -z | xargs -0 cp --parents -t build/variants/hold_never_tracks
+	cd build/variants/hold_never_tracks && \
+	    patch -p1 < tests/cases/hold_never_tracks.patch && \
+	    $(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# top_dc.py : whole modulator at a DC input, decoded
+# ----------------------------------------------------------------------------
+"""Run antrate_afe with the logic in d_cosim at 0.3 FS and decode its word.
+
+Started by signoff from the project's root with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set. Prints
+err_pct, win_rms_pct and the g code that the logic loaded.
+"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from model import combiner, decode, design
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+U_INPUT = 0.3
+FS_VOLTS = 0.8
+VCM_VOLTS = 0.9
+T1 = 1.0 / 256e3
+T2 = T1 / 4
+CYCLES = decode.DISCARD_CYCLES + decode.MEAN_CYCLES
+GRID = T2 / 8
+SAMPLE_PHASE = 7        # grid points after a CLK2 rise: 3/8 T2 after the fall
+WORDS = CYCLES * 4
+LOGIC_SOURCES = ["antrate_dig.sv", "antrate_dig_cosim.sv"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"top_dc: {name} is not set; run it through signoff")
+    return value
+
+
+def compile_logic(workdir):
+    target = workdir / "antrate_dig_cosim.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in LOGIC_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), *sources],
+                   check=True, capture_output=True, text=True)
+    return target
+
+
+def netlist_text(path):
+    """The cells signoff supplies, plus the analog top, which is no leaf."""
+    text = pathlib.Path(path).read_text()
+    if ".subckt antrate_afe" not in text.lower():
+        text += "\n" + (ROOT / "circuits" / "antrate_afe.spice").read_text()
+    return text
+
+
+def deck(header, cells, logic, words_file, vdd, vddd, code):
+    bits_in = " ".join(["gen"] + [f"gl{i}" for i in range(7, -1, -1)]
+                       + ["dv2", "dv1", "drst", "dclk"])
+    out_y = [f"y{i}" for i in range(11, -1, -1)]
+    out_g = [f"q{i}" for i in range(7, -1, -1)]
+    outs = ["cd", "cl"] + out_g + out_y
+    analog_outs = ["a" + name for name in outs]
+    load_levels = "\n".join(
+        f"vgl{i} gls{i} 0 {vddd if (code >> i) & 1 else 0}" for i in range(8))
+    load_nodes = " ".join(f"gls{i}" for i in range(7, -1, -1))
+    load_digital = " ".join(f"gl{i}" for i in range(7, -1, -1))
+    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl"])
+    tstop = CYCLES * T1 + T2
+    return f"""* antrate whole circuit at a DC input
+.include {header}
+{cells}
+
+* supplies and references, each through a source impedance
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vcms vcms 0 {VCM_VOLTS}
+rcm vcms vcm 1k
+ccm vcm 0 20p
+vrps vrps 0 1.3
+rrp vrps vrefp 1k
+crp vrefp 0 20p
+vrns vrns 0 0.5
+rrn vrns vrefn 1k
+crn vrefn 0 20p
+
+* input at {U_INPUT} of full scale
+vinps inps 0 {VCM_VOLTS + U_INPUT * FS_VOLTS / 2}
+rinp inps inp 1k
+vinns inns 0 {VCM_VOLTS - U_INPUT * FS_VOLTS / 2}
+rinn inns inn 1k
+
+* bench clocks, rising edges aligned at 0
+vclk1 clk1s 0 pulse(0 {vdd} 0 2n 2n {T1 / 2 - 2e-9} {T1})
+rclk1 clk1s clk1 100
+vclk2 clk2s 0 pulse(0 {vdd} 0 2n 2n {T2 / 2 - 2e-9} {T2})
+rclk2 clk2s clk2 100
+
+xafe inp inn vcm vrefp vrefn clk1 clk2 cal v1 v2 vdda vssa antrate_afe
+
+* logic in Icarus, g loaded at the release of reset
+vrst rsts 0 pwl(0 0 {T2} 0 {T2 + 2e-9} {vddd})
+vgen gens 0 {vddd}
+{load_levels}
+ain [gens {load_nodes} v2 v1 rsts clk2] [gen {load_digital} dv2 dv1 drst dclk] tologic
+.model tologic adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+alogic [{bits_in}] [{" ".join(outs)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]
+aout [{" ".join(outs)}] [{" ".join(analog_outs)}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+* CAL drives the input short of stage 1 through a logic-level edge
+rcal acl cal 100
+
+.save {saved}
+.tran {GRID} {tstop} 0 20n
+.control
+run
+linearize
+wrdata {words_file} {saved}
+.endc
+.end
+"""
+
+
+def read_samples(path, columns):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise decode.DecodeError(f"{path} has {data.shape} values, expected {2 * columns} columns")
+    times = data[:, 0]
+    values = data[:, 1::2]
+    index = np.arange(WORDS) * 8 + SAMPLE_PHASE
+    if index[-1] >= len(times):
+        raise decode.DecodeError(f"the run stopped at {times[-1]:.3e} s, short of {WORDS} words")
+    if not np.allclose(times[index], index * GRID, rtol=0, atol=GRID / 100):
+        raise decode.DecodeError("the sample grid does not line up with CLK2")
+    return values[index]
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    workdir = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+
+    code = design.nominal_code()
+    print("g code from the design's capacitor ratios and hold droop, "
+          "not yet from the model's calibration")
+
+    logic = compile_logic(workdir)
+    words_file = workdir / "words.txt"
+    deck_file = workdir / "top_dc.sp"
+    deck_file.write_text(deck(header, netlist_text(netlist), logic, words_file,
+                              vdd, vddd, code))
+
+    wall = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
+                            capture_output=True, text=True)
+    (workdir / "top_dc.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not words_file.exists():
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise SystemExit("top_dc: the whole-circuit run failed")
+
+    samples = read_samples(words_file, 8 + 12 + 1)
+    g_bits = (samples[:, :8] >= vddd / 2).astype(int)
+    g_read = int(g_bits[-1] @ (2 ** np.arange(7, -1, -1)))
+    words = decode.words_from_bits(samples[:, 8:20], vddd)
+    cal_high = int(np.any(samples[:, 20] > vddd / 2))
+
+    decode.check_words(words[decode.DISCARD_CYCLES * 4:], g_read)
+    result_figures = decode.figures(words, U_INPUT)
+
+    print(f"u_input = {U_INPUT}")
+    print(f"mean_fs = {result_figures['mean']:.6f}")
+    print(f"err_pct = {result_figures['err_pct']:.4f}")
+    print(f"win_rms_pct = {result_figures['win_rms_pct']:.4f}")
+    print(f"g_code = {g_read}")
+    print(f"g_value = {combiner.g_of_code(g_read):.5f}")
+    print(f"cal_asserted = {cal_high}")
+    print(f"sim_wall_s = {time.monotonic() - wall:.1f}")
+    print(f"sim_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

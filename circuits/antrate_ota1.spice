@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------
+* antrate_ota1.spice : stage-1 folded-cascode amplifier
+* ---------------------------------------------------------------
+
+.subckt antrate_ota1 INP INN OUTP OUTN CMC CMREF IBIAS VDDA VSSA
+
+* reference diode and pmos mirrors
+XMP0  IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA reference unit
+XMT1  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, 2 x 1 uA
+XMT2  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
+XMS1  SRCP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source 1 uA, slews at tail/2
+XMS2  SRCN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source 1 uA
+
+* input pair
+XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, gm near 25 uS
+XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, gm near 25 uS
+
+* folded branches
+XMN1  FOLDN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA sink, low vdsat for swing
+XMN2  FOLDP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA sink
+XMC1  OUTN VNC FOLDN VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos cascode
+XMC2  OUTP VNC FOLDP VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos cascode
+XMD1  OUTN VPC SRCN VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos cascode
+XMD2  OUTP VPC SRCP VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos cascode
+
+* cascode bias branches
+XMB1  VNC IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
+XMB2  VNC VNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode sets sink vds
+XMB3  NB IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
+XMB4  NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density diode
+XMB5  VPC NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+XMB6  VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode sets top vsd
+
+* common-mode reference replica
+XMR1  CMREF IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
+XMR2  CMREF CMREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density, 1/8 of a sink
+
+.ends antrate_ota1

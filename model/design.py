@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# design.py : capacitor sizes of the circuit and the nominal g
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from model import combiner, ideal
+
+# cap_mim_m3_1 at the typical corner
+MIM_FARAD_PER_UM2 = 2e-15
+MIM_DW_UM = 0.15
+
+
+@dataclass(frozen=True)
+class CapArray:
+    units: int
+    w_um: float
+    l_um: float
+
+    @property
+    def farad(self):
+        return self.units * MIM_FARAD_PER_UM2 * (self.w_um + MIM_DW_UM) * (self.l_um + MIM_DW_UM)
+
+
+# one side of each differential array
+CS1 = CapArray(5, 7.07, 7.07)
+CI1 = CapArray(10, 7.07, 7.07)
+CH = CapArray(4, 7.07, 7.07)
+CS2 = CapArray(1, 4.6, 4.6)
+CD2 = CapArray(1, 4.85, 4.85)
+CI2 = CapArray(1, 7.07, 7.07)
+
+
+def ratios():
+    return {
+        "b1": CS1.farad / CI1.farad,
+        "cs2_over_cd2": CS2.farad / CD2.farad,
+        "r": CH.farad / (CH.farad + CS2.farad),
+        "cd2_over_ci2": CD2.farad / CI2.farad,
+    }
+
+
+def nominal_g():
+    values = ratios()
+    return ideal.nominal_g(values["b1"], values["cs2_over_cd2"], values["r"])
+
+
+def nominal_code():
+    return combiner.code_of_g(nominal_g())
