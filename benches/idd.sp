@@ -2,18 +2,7 @@
 * ----------------------------------------------------------------------------
 * idd.sp : mean VDDA current of antrate_afe
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuits/antrate_bias.spice
-.include ../circuits/antrate_clkgen.spice
-.include ../circuits/antrate_ota1.spice
-.include ../circuits/antrate_int1.spice
-.include ../circuits/antrate_hold.spice
-.include ../circuits/antrate_ota2.spice
-.include ../circuits/antrate_int2.spice
-.include ../circuits/antrate_cmp.spice
-.include ../circuits/antrate_afe.spice
-.param vdd=1.8
-.option num_threads=1
+.include circuits/antrate_afe.spice
 
 * timing
 .param t1=3.90625u
@@ -54,6 +43,7 @@ xafe inp inn vcm vrefp vrefn clk1 clk2 cal v1 v2 vdda 0 antrate_afe
 .save i(vdda)
 .tran 10n {12*t1} 0 20n
 .control
+set num_threads=1
 run
 meas tran qdd integ i(vdda) from={4*t1} to={12*t1}
 if qdd = 0

@@ -67,7 +67,7 @@ def deck(header, cells, logic, words_file, vdd, vddd, code):
         f"vgl{i} gls{i} 0 {vddd if (code >> i) & 1 else 0}" for i in range(8))
     load_nodes = " ".join(f"gls{i}" for i in range(7, -1, -1))
     load_digital = " ".join(f"gl{i}" for i in range(7, -1, -1))
-    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl"])
+    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl", "v1", "v2"])
     tstop = CYCLES * T1 + T2
     return f"""* antrate whole circuit at a DC input
 .include {header}
@@ -138,6 +138,24 @@ def read_samples(path, columns):
     return values[index]
 
 
+def write_diagnostics(path, words, bitstreams, code):
+    """Bitstreams, the Python combiner's words and other delays, for review.
+
+    The word read after the fall of tick k carries the bits up to tick k - 1.
+    """
+    v1, v2 = bitstreams[:, 0], bitstreams[:, 1]
+    settled = decode.DISCARD_CYCLES * 4
+    expected = combiner.combine(v1, v2, code)
+    lines = [f"logic words unlike the Python combiner: "
+             f"{int(np.sum(words[settled:] != expected[settled - 1:-1]))}"]
+    for delay in range(combiner.DELAY_V1 - 2, combiner.DELAY_V1 + 3):
+        rms = decode.figures(combiner.combine(v1, v2, code, delay=delay), U_INPUT)["win_rms_pct"]
+        lines.append(f"short-window rms with a v1 delay of {delay}: {rms:.4f} %")
+    lines.append("v1 " + "".join("1" if b > 0 else "0" for b in v1))
+    lines.append("v2 " + "".join("1" if b > 0 else "0" for b in v2))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -163,13 +181,15 @@ def main():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise SystemExit("top_dc: the whole-circuit run failed")
 
-    samples = read_samples(words_file, 8 + 12 + 1)
+    samples = read_samples(words_file, 8 + 12 + 3)
     g_bits = (samples[:, :8] >= vddd / 2).astype(int)
     g_read = int(g_bits[-1] @ (2 ** np.arange(7, -1, -1)))
     words = decode.words_from_bits(samples[:, 8:20], vddd)
     cal_high = int(np.any(samples[:, 20] > vddd / 2))
 
     decode.check_words(words[decode.DISCARD_CYCLES * 4:], g_read)
+    bitstreams = np.where(samples[:, 21:23] > vdd / 2, 1, -1)
+    write_diagnostics(workdir / "top_dc_diagnostics.txt", words, bitstreams, g_read)
     result_figures = decode.figures(words, U_INPUT)
 
     print(f"u_input = {U_INPUT}")

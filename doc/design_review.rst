@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : faults found in the plan and their fixes
+.. ---------------------------------------------------------------------------
+
+================================
+antrate design review of the plan
+================================
+
+1. Findings
+===========
+
+The plan was worked through by hand and with behavioural loops before any
+circuit existed. The table below keeps each fault that could be shown with a
+failing case, how the plan was changed, and the bench or test that watches
+it. Status is *now* where that bench or test is in the project and runs in
+CI, and *later* where the part it needs is not built yet (the part is then
+listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - R1
+     - CAL asserted at every reset release, so a whole-circuit run with a
+       loaded code converts a shorted input (error 30% FS).
+     - High
+     - CAL is asserted only when G_LOAD_EN is low at the release; a loaded
+       code is used at once and CAL_DONE rises.
+     - ``tests/test_rtl.py`` both release paths, ``rtl_reset``, and
+       ``top_dc`` prints ``cal_asserted`` (now); LMS bench (later).
+   * - R2
+     - A dither of a quarter step never breaks the zero-input limit cycle,
+       so the LMS walks g to the floor (61 dB).
+     - High
+     - Dither of 0.3 V differential at cmp1's input, 0.22 V to 0.38 V at
+       every corner.
+     - ``benches/cmp_check.sp`` prints the dither step (now, outside CI);
+       LMS and model calibration cases from x1 = +-0.2 V (later).
+   * - R3
+     - Dither left on during conversion overranges both stages; a single
+       dither pin tied off gives cmp2 a fixed offset.
+     - High
+     - Dither only while CAL is asserted; differential dither pair whose
+       inputs share one net when off; Cs2/Cd2 = 0.9.
+     - ``antrate_afe`` ties both dither inputs to VCM and
+       ``benches/cmp_check.sp`` prints the offset with the pair off (now);
+       swing limits in the model (later).
+   * - R4
+     - Any stage-1 offset fixes the sign of the filtered output, so a
+       sign-sign LMS ends up to 25% off.
+     - High
+     - Decimate both signals with sinc2, take first differences, then
+       signs.
+     - LMS bench cases with 2 mV of offset (later).
+   * - R5
+     - No transistor figure sees stage 2, the hold or the combiner, because
+       the 128-cycle mean is set by v1 alone.
+     - High
+     - ``win_rms_pct``, the rms error of a 16-cycle sliding sinc2 decode,
+       held to 2% at the typical corner.
+     - ``top_dc`` prints it (now); ``make hold-never-tracks`` runs a hold
+       that never tracks once, recorded in section 2 (now).
+   * - R6
+     - Phase margin planned only while integrating; with the hold open the
+       feedback factor nears one and the margin falls to 21 to 47 degrees.
+     - High
+     - Loop benches measure every load state and print the worst.
+     - ``ota1_loop`` and ``ota2_loop`` (now, schematic; the extracted
+       core later).
+   * - R7
+     - ota1 at 5 uS cannot slew the largest step in time, and an input pair
+       at 0.9 V has no tail headroom at ss_cold.
+     - High
+     - ota1 tail at least 2 uA, ota2 at least 1 uA, summing nodes at VCMI
+       from the bias cell.
+     - ``int1_settle`` at u = -0.9 with v1 = +1 (now, schematic; the
+       extracted core later).
+   * - R8
+     - The stage-2 noise line and g were wrong (g near 2.7, not 2), and an
+       8-bit code from zero could not reach it.
+     - Medium
+     - g = GMIN + code/128 with the nominal mid-range.
+     - ``tests/test_rtl.py`` and ``tests/test_decode.py`` use the code map
+       (now); ``model_ideal`` (later).
+   * - R9
+     - CI time closes only at the stated per-run caps.
+     - Medium
+     - One whole-circuit run serves ``main_typical`` and ``dc_mean``;
+       faults aim at short benches; the first whole-circuit run is timed.
+     - Run times in the README's results (now).
+   * - R10
+     - A bias that never starts passes the start-up row, because its dead
+       current is flat within 2% of itself at the end of the run.
+     - High
+     - The 2% band is taken around the live-state current, found in the
+       same run after a kick into the core; an end current outside that
+       band fails the bench.
+     - ``bias_start`` at every corner, and the planted fault
+       ``startup_open`` (now).
+   * - R11
+     - Stage 2 can die at a slow or fast corner while every row passes,
+       because ``dc_mean`` barely sees it and ``main_typical`` is judged
+       at the typical corner alone.
+     - High
+     - The project's own row ``win_rms_all`` holds ``win_rms_pct`` to 2% at
+       every corner from the same runs.
+     - ``top_dc`` at every corner (now).
