@@ -2,9 +2,7 @@ antrate_cmp check: offset, dither step and decision time
 * ---------------------------------------------------------------
 * cmp_check.sp : comparator offset, dither step, decision time
 * ---------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuits/antrate_cmp.spice
-.param vdd=1.8
+.include circuits/antrate_cmp.spice
 .option method=gear
 
 * ============================================================ supplies and sources
@@ -31,7 +29,7 @@ CDB   db 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(d) v(db)
+save v(clk) v(d) v(db) v(vdda)
 let vcm = 0.9
 
 * ------------------------------------------------ threshold by bisection
@@ -81,14 +79,16 @@ repeat 3
 end
 let offset_mv = 1000*thr[0]
 let hysteresis_mv = 1000*hys[0]
-let dither_step_v = abs(thr[2] - thr[1])/2
+let dither_step_pos_v = thr[0] - thr[1]
+let dither_step_neg_v = thr[2] - thr[0]
 let thr_pos_v = thr[1]
 let thr_neg_v = thr[2]
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "thr_dith_pos_v = $&thr_pos_v"
 echo "thr_dith_neg_v = $&thr_neg_v"
-echo "dither_step_v = $&dither_step_v"
+echo "dither_step_pos_v = $&dither_step_pos_v"
+echo "dither_step_neg_v = $&dither_step_neg_v"
 
 * ------------------------------------------------ decision time, 1 mV
 * strobe 1 at 50 ns decides one way, strobe 2 at 150 ns the other
@@ -132,5 +132,29 @@ end
 let tdec_ns = tworst*1e9
 echo "tdec_found = $&nok"
 echo "tdec_ns = $&tdec_ns"
+
+* ------------------------------------------------ supply current at fs1
+* The input changes sign every cycle, so every strobe flips the latch.
+tran 0.1n 2n
+meas tran vsup find v(vdda) at=1n
+set vsupply = "$&vsup"
+destroy all
+alter @VCLK[pulse] = [ 0 $vsupply 0 2n 2n 1.95112u 3.90625u ]
+alter VP dc = 0.895
+alter VN dc = 0.905
+alter @VSP[pulse] = [ 0 0.01 1.953125u 1n 1n 3.90625u 7.8125u ]
+alter @VSN[pulse] = [ 0 -0.01 1.953125u 1n 1n 3.90625u 7.8125u ]
+save i(vdd) v(d)
+tran 1n 19.6u 0 20n
+meas tran qdd integ i(vdd) from=3.90625u to=19.53125u
+meas tran dodd find v(d) at=7.8u
+meas tran deven find v(d) at=11.7u
+let idd_toggles = 0
+if abs(dodd - deven) > 0.9
+  let idd_toggles = 1
+end
+let idd_ua = -qdd/15.625e-6*1e6
+echo "idd_toggles = $&idd_toggles"
+echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -45,7 +45,7 @@ xafe inp inn vcm vrefp vrefn clk1 clk2 cal v1 v2 vdda 0 antrate_afe
 .control
 set num_threads=1
 run
-meas tran qdd integ i(vdda) from={4*t1} to={12*t1}
+meas tran qdd integ i(vdda) from=15.625u to=46.875u
 if qdd = 0
   echo "idd: the charge integral found no points"
   quit 1

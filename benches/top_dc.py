@@ -116,6 +116,7 @@ rcal acl cal 100
 .save {saved}
 .tran {GRID} {tstop} 0 20n
 .control
+set num_threads=1
 run
 linearize
 wrdata {words_file} {saved}

@@ -12,8 +12,11 @@ XM1  XN    INP   TAIL  VSSA sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.58  as=0.
 XM2  XP    INN   TAIL  VSSA sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.58  as=0.58  pd=4.58 ps=4.58   $ matches XM1
 
 * dither pair
-XM3  XN    DITHP TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, sets the dither step
-XM4  XP    DITHN TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42   $ matches XM3
+* Driven from VREFP and VREFN (0.8 V differential) while dithering, both on VCM
+* otherwise. Keeping L equal to the main pair holds the step within 0.25 V to
+* 0.35 V over the corners.
+XM3  XN    DITHP TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.16  as=0.16  pd=1.68 ps=1.68   $ same L as XM1, 0.3 V step from VREFP/VREFN
+XM4  XP    DITHN TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.16  as=0.16  pd=1.68 ps=1.68   $ matches XM3
 
 * cross-coupled pair
 XM5  OUTN  OUTP  XN    VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ regeneration gm
@@ -29,8 +32,8 @@ XM12 XP    CLK   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * ============================================================ output buffers
 * Two inverters a side keep the latch load equal at every strobe. A NAND gate
-* hung straight on OUTP/OUTN loads them by the held state and adds about 1 mV
-* of hysteresis.
+* hung straight on OUTP/OUTN would load them by the held state and add
+* hysteresis.
 XM13 OUTNI OUTN  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum load on latch
 XM14 OUTNI OUTN  VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum load on latch
 XM15 OUTPI OUTP  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ matches XM13
@@ -56,5 +59,16 @@ XM29 D     QB    VDDA  VDDA sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.
 XM30 D     QB    VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 1 ns edge into 20 fF
 XM31 DB    Q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ matches XM29
 XM32 DB    Q     VSSA  VSSA sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XM30
+
+* ============================================================ wire loads
+* wire loads, estimated until drawn
+CW1  XN    VSSA  1f
+CW2  XP    VSSA  1f
+CW3  OUTN  VSSA  1f
+CW4  OUTP  VSSA  1f
+CW5  Q     VSSA  1f
+CW6  QB    VSSA  1f
+CW7  D     VSSA  2f
+CW8  DB    VSSA  2f
 
 .ends antrate_cmp

@@ -12,8 +12,8 @@ XMS1  SRCP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 XMS2  SRCN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source 1 uA
 
 * input pair
-XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, gm near 25 uS
-XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, gm near 25 uS
+XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, 17 uS, l=1 holds gain at the swing edges
+XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMI1
 
 * folded branches
 XMN1  FOLDN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA sink, low vdsat for swing
@@ -25,14 +25,21 @@ XMD2  OUTP VPC SRCP VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 
 * cascode bias branches
 XMB1  VNC IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
-XMB2  VNC VNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode sets sink vds
+XMB2  VNC VNC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode sets sink vds
 XMB3  NB IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
 XMB4  NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density diode
 XMB5  VPC NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
-XMB6  VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode sets top vsd
+XMB6  VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=7  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, splits top headroom for 1.35 V at ss_hot
 
 * common-mode reference replica
-XMR1  CMREF IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA
-XMR2  CMREF CMREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density, 1/8 of a sink
+XMR1  CMREF IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.45 uA
+XMR2  CMREF CMREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density, a quarter of a sink
+
+* wire loads, estimated until drawn
+CWFN  FOLDN VSSA 3f
+CWFP  FOLDP VSSA 3f
+CWON  OUTN  VSSA 5f
+CWOP  OUTP  VSSA 5f
+CWT   TAIL  VSSA 3f
 
 .ends antrate_ota1

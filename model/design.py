@@ -27,7 +27,7 @@ CI1 = CapArray(10, 7.07, 7.07)
 CH = CapArray(4, 7.07, 7.07)
 CS2 = CapArray(1, 4.6, 4.6)
 CD2 = CapArray(1, 4.85, 4.85)
-CI2 = CapArray(1, 7.07, 7.07)
+CI2 = CapArray(2, 4.85, 4.85)
 
 
 def ratios():

@@ -1,0 +1,68 @@
+# antrate
+
+antrate is a second-order multirate-cascade (1-1) switched-capacitor
+delta-sigma modulator IP for a low-power sensor channel in SKY130 at 1.8 V.
+Stage 1 samples at fs1 = 256 kHz (an oversampling ratio of 64 for a 2 kHz
+band) and stage 2 at fs2 = 4 fs1. A hold capacitor keeps the stage-1
+integrator output, stage 2 reads it four times per fs1 cycle, and the logic
+cancels stage 1's quantization error with g (1 - z^-4) at fs2. The 8-bit g
+is set at start-up by a sign-sign LMS or loaded through pins. The IP aims at
+72 dB peak SNDR in the 2 kHz band for less than 30 uA from the analog supply.
+
+## 1. Block diagram
+
+The signal path, the clock generators and the logic are shown below.
+
+```
+ INP,INN --[CAL: short to VCM]--+
+                                v
+   +--------------------------------+  x1  +----------+  4 reads  +---------------------------+
+   | antrate_int1 + antrate_ota1    |----->| antrate_ |---------->| antrate_int2 + antrate_ota2|
+   | Cs1 0.5 pF, Ci1 1.0 pF  (fs1)  |  |   | hold Ch  |           | Cs2, Cd2, Ci2        (fs2) |
+   +--------------------------------+  |   +----------+           +---------------------------+
+          ^ DAC(v1)                    v                                 | x2          ^ DAC(v2)
+          +----------- v1 ----- antrate_cmp (cmp1)            antrate_cmp (cmp2) ------+
+   CLK1 -> antrate_clkgen -> stage-1 phases                              | v2
+   CLK2 -> antrate_clkgen -> stage-2 phases                              |
+   antrate_bias -> ota1, ota2, VCMI                                      |
+                          v1 ---------------+----------------------------+
+                                            v
+               antrate_dig: Y = z^-6 v1 + g (1 - z^-4) v2 at fs2, g register, G_LOAD
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands set up a fresh machine and run the project. The first runs the
+whole circuit at the typical corner and prints its decoded figures, the
+second runs the tests and the sign-off.
+
+```
+make main
+make test
+```
+
+Both install the Python packages of `requirements.txt` first. The project
+needs these tools on the path: ngspice, Icarus Verilog (`iverilog`, `vvp`)
+and `signoff`, the project's sign-off command. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`, which lists each row, cell
+and planted fault that is not met or not built yet, with its reason. CI runs
+`.ci/run`, which calls `make test` and prints that list at the end.
+
+## 4. Layout of the project
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a file, the eight leaf cells and the analog top `antrate_afe` |
+| `rtl/` | the logic `antrate_dig.sv` and its d_cosim wrapper |
+| `benches/` | ngspice decks and command benches |
+| `model/` | decoding, the bit-true combiner and the ideal-stage model |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests, with inputs the project writes in `tests/cases/` |
+| `doc/` | design review table and design failure notes |
