@@ -7,6 +7,8 @@ antrate int1_settle: stage-1 integrator settling at the largest step
 .include circuits/antrate_int1.spice
 .include circuits/antrate_hold.spice
 .include circuits/antrate_cmp.spice
+.include circuits/antrate_clkgen.spice
+.include circuits/antrate_bias.spice
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 .param t1=3.90625u t2={t1/4}
@@ -16,10 +18,9 @@ antrate int1_settle: stage-1 integrator settling at the largest step
 * ota1 has its own supply so that its current can be read
 VDD    vdda   0  {vdd}
 VDDO   vddo   0  {vdd}
-IBIAS  ib1    0  1u
-VCMIS  vcmis  0  0.5
-RCMI   vcmis  vcmi 1k
-CCMI   vcmi   0  20p
+xbias  ib1 ib2 vcmi vdda 0 antrate_bias
+* ota2's reference diode as the second output's load
+XMLD2  ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================ references
 VCMS   vcms   0  0.9
@@ -45,29 +46,12 @@ RD1    d1s    d1  100
 RD1B   d1bs   d1b 100
 
 * ============================================================ phases
-* antrate_clkgen was not available when this bench was written, so the phases
-* are pulse sources through 100 Ohm with 2 ns edges and 10 ns of non-overlap.
-* The early phases fall 3 ns before their late copies.
-VP11   sp11   0  PULSE(0 {vdd} 4n          2n 2n {th1-14n} {t1})
-VP11B  sp11b  0  PULSE({vdd} 0 4n          2n 2n {th1-14n} {t1})
-VP11E  sp11e  0  PULSE(0 {vdd} 4n          2n 2n {th1-17n} {t1})
-VP11EB sp11eb 0  PULSE({vdd} 0 4n          2n 2n {th1-17n} {t1})
-VP21   sp21   0  PULSE(0 {vdd} {th1+4n}    2n 2n {th1-14n} {t1})
-VP21B  sp21b  0  PULSE({vdd} 0 {th1+4n}    2n 2n {th1-14n} {t1})
-VP21E  sp21e  0  PULSE(0 {vdd} {th1+4n}    2n 2n {th1-17n} {t1})
-VP21EB sp21eb 0  PULSE({vdd} 0 {th1+4n}    2n 2n {th1-17n} {t1})
-VP22   sp22   0  PULSE(0 {vdd} {th2+4n}    2n 2n {th2-14n} {t2})
-VP22B  sp22b  0  PULSE({vdd} 0 {th2+4n}    2n 2n {th2-14n} {t2})
-RP11   sp11   p11   100
-RP11B  sp11b  p11b  100
-RP11E  sp11e  p11e  100
-RP11EB sp11eb p11eb 100
-RP21   sp21   p21   100
-RP21B  sp21b  p21b  100
-RP21E  sp21e  p21e  100
-RP21EB sp21eb p21eb 100
-RP22   sp22   p22   100
-RP22B  sp22b  p22b  100
+VCLK1S clk1s  0  PULSE(0 {vdd} 0 2n 2n {th1-2n} {t1})
+VCLK2S clk2s  0  PULSE(0 {vdd} 0 2n 2n {th2-2n} {t2})
+RCLK1  clk1s  clk1  100
+RCLK2  clk2s  clk2  100
+xclk1  clk1 p11 p11b p21 p21b p11e p11eb p21e p21eb vdda 0 antrate_clkgen
+xclk2  clk2 p12 p12b p22 p22b p12e p12eb p22e p22eb vdda 0 antrate_clkgen
 VCAL   cal    0  0
 
 * ============================================================ stage 1 with its loads
