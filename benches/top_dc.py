@@ -114,7 +114,7 @@ aout [{" ".join(outs)}] [{" ".join(analog_outs)}] fromlogic
 rcal acl cal 100
 
 .save {saved}
-.tran {GRID} {tstop} 0 20n
+.tran {GRID} {tstop}
 .control
 set num_threads=1
 run
