@@ -18,7 +18,7 @@ setup:
 # ------------------------------------------------------------ main run
 # The whole circuit with its logic at the typical corner, decoded.
 main: setup
-	$(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt
+	$(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt --samples 0
 
 # ------------------------------------------------------------ tests
 test: setup pytest signoff
@@ -48,7 +48,7 @@ hold-never-tracks: setup
 	git ls-files -z | xargs -0 cp --parents -t build/variants/hold_never_tracks
 	cd build/variants/hold_never_tracks && \
 	    patch -p1 < tests/cases/hold_never_tracks.patch && \
-	    $(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt
+	    $(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -110,3 +110,37 @@ listed in ``signoff/pending``).
      - The project's own row ``win_rms_all`` holds ``win_rms_pct`` to 2% at
        every corner from the same runs.
      - ``top_dc`` at every corner (now).
+
+2. Recorded runs
+================
+
+The runs below were made outside CI, each once, on the schematics. Their
+figures come from ``top_dc`` at the typical corner with the nominal g code
+(120) and with mismatch off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 15 15 15
+
+   * - Run
+     - Command
+     - ``err_pct``
+     - ``win_rms_pct``
+     - Wall time
+   * - Whole circuit as designed
+     - ``make main``
+     - 0.0017
+     - 0.538
+     - 1643 s
+   * - Hold that never tracks (R5)
+     - ``make hold-never-tracks``
+     - 0.011
+     - 2.853
+     - 1769 s
+
+The hold that never tracks leaves the decoded mean within 0.02% FS, while
+the short-window rms rises above its 2% limit, close to the 2.9% that ideal
+stages give with stage 2 dead. Both runs shared the machine with one other
+whole-circuit run. The first whole-circuit run took 27 minutes against the
+8 minutes allowed by the plan (R9), so the time-outs of the sign-off
+configuration are doubled and the miss stands in the pending list.
