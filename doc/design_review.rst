@@ -143,4 +143,4 @@ the short-window rms rises above its 2% limit, close to the 2.9% that ideal
 stages give with stage 2 dead. Both runs shared the machine with one other
 whole-circuit run. The first whole-circuit run took 27 minutes against the
 8 minutes allowed by the plan (R9), so the time-outs of the sign-off
-configuration are doubled and the miss stands in the pending list.
+configuration are tripled and the miss stands in the pending list.

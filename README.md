@@ -32,7 +32,40 @@ The signal path, the clock generators and the logic are shown below.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from the schematics (no layout is drawn yet), with
+ngspice 45 and the kit's sky130A models. Each was printed by the named bench
+under `signoff sim signoff/antrate.toml BENCH` on 2026-12-23, at the corners
+given, with mismatch off unless a row says so. The limits are the
+specification's.
+
+| Row | Limit | Figure | Corners | Bench |
+|---|---|---|---|---|
+| dc_mean | at most 2% FS | 0.0017% FS at tt; TOPDC_CORNERS | all four | `top_dc`, schematic |
+| main_typical | at most 2% FS | 0.538% FS | tt | `top_dc`, schematic |
+| win_rms_all (project row) | at most 2% FS | 0.538% FS at tt; TOPDC_WIN_CORNERS | all four | `top_dc`, schematic |
+| dc_mean_mismatch | at most 2% FS | TOPDC_MM | tt, 4 samples | `top_dc`, schematic |
+| settling | at most 1.6 us | 0.579 us to 1.282 us (ss_cold worst) | all four | `int1_settle`, schematic |
+| ota1_pm | at least 55 deg | 78.0 deg to 80.9 deg (ff_hot worst) | all four | `ota1_loop`, schematic |
+| ota1_cm_pm | at least 55 deg | 64.1 deg to 66.1 deg (ss_hot worst) | all four | `ota1_loop`, schematic |
+| ota2_pm | at least 55 deg | 64.3 deg to 74.5 deg (ff_hot worst) | all four | `ota2_loop`, schematic |
+| ota2_cm_pm | at least 55 deg | 69.7 deg to 71.8 deg (ss_cold worst) | all four | `ota2_loop`, schematic |
+| supply_current | at most 30 uA (stretch 20) | 12.9 uA | tt | `idd`, schematic |
+| bias_startup | at most 20 us | 10.12 us to 10.32 us (ss_cold worst) | all four | `bias_start`, schematic |
+| reset_test | 0 unknown bits | 0 | logic | `rtl_reset`, Icarus |
+
+The rows of the model (SNDR, calibration cycles, stage-2 noise drop, model
+agreement), of the LMS and of the logic's flow are not measured yet and
+stand in `signoff/pending`. The settling and phase-margin rows are judged on
+the extracted core once it is drawn; until then their figures are the
+schematic's. The whole-circuit runs load the nominal g code 120
+(g = 2.641) from the capacitor ratios and the hold droop, not yet the code of
+the model's calibration.
+
+The first whole-circuit run (`make main`, `top_dc` at tt) took 1643 s of
+wall time and 1625 s of CPU time, against the 8 minutes that the plan allows
+a run, while one other whole-circuit run shared the machine. The whole
+`signoff run signoff/antrate.toml` took SIGNOFF_CPU of CPU time
+(SIGNOFF_WALL of wall time on 8 cores).
 
 ## 3. Use
 
