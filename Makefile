@@ -9,7 +9,11 @@ TOOLS   := ngspice iverilog vvp $(SIGNOFF)
 .PHONY: setup main test pytest signoff rtl hold-never-tracks clean
 
 # ------------------------------------------------------------ set-up
+# ngspice and Icarus come from Debian where the machine lacks them; signoff
+# is installed on every machine of the project.
 setup:
+	@command -v ngspice >/dev/null && command -v iverilog >/dev/null || \
+	    { apt-get update -qq && apt-get install -y -qq ngspice iverilog; }
 	@for tool in $(TOOLS); do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
