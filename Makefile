@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp $(SIGNOFF)
 
-.PHONY: setup main test pytest signoff rtl hold-never-tracks clean
+.PHONY: setup main test pytest signoff hold-never-tracks clean
 
 # ------------------------------------------------------------ set-up
 # ngspice and Icarus come from Debian where the machine lacks them; signoff
@@ -36,16 +36,9 @@ signoff:
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# ------------------------------------------------------------ logic
-rtl: build/rtl/antrate_dig_cosim.vvp
-
-build/rtl/antrate_dig_cosim.vvp: rtl/antrate_dig.sv rtl/antrate_dig_cosim.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
-
 # ------------------------------------------------------------ recorded runs
 # A hold that never tracks, in a patched copy, to show that win_rms_pct
-# sees stage 2. The figure is recorded in doc/runs.rst.
+# sees stage 2. Its figure is recorded in the design review's recorded runs.
 hold-never-tracks: setup
 	rm -rf build/variants/hold_never_tracks
 	mkdir -p build/variants/hold_never_tracks

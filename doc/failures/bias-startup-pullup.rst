@@ -22,3 +22,8 @@ The gates of the pull-up stack are tied to VCMI. In the dead state VCMI is at
 VSSA and the stack pulls ST up as before. Once the core runs, VCMI rises to
 about 0.5 V, the stack nearly turns off, and XMS2 holds ST within 45 mV of
 VSSA at tt, ss_cold and ff_hot.
+
+Runs
+----
+
+Schematic figures from ``benches/bias_start.sp`` and a stand-alone operating-point deck of the cell, run by hand at tt, ss_cold and ff_hot on 2026-12-23.

@@ -21,3 +21,8 @@ Fix
 The dither pair now uses the main pair's length with a width of 0.55 um. With
 equal lengths the two pairs track over process and temperature, and the step
 stays within the band at all four corners (see ``benches/cmp_check.sp``).
+
+Runs
+----
+
+Schematic figures from ``benches/cmp_check.sp``, run by hand at all four corners on 2026-12-23, with mismatch off.

@@ -23,3 +23,8 @@ Fix
 The DC paths are 1e12 H inductors. They are shorts at the operating point
 and open above a few hertz, so the loops stay broken in the AC sweep and the
 operating point sits at VCMI and the common-mode rest point.
+
+Runs
+----
+
+Schematic operating point from ``benches/ota1_loop.sp`` under ``signoff sim`` at tt on 2026-12-23.

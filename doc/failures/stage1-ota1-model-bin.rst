@@ -20,3 +20,8 @@ Fix
 ``XMB2`` is now w = 0.5 um, l = 20 um, which lies inside a bin and gives
 nearly the same ``VNC`` (0.82 V at tt, sinks at 0.18 V against 0.095 V of
 saturation voltage).
+
+Runs
+----
+
+The error and the VNC level are from a stand-alone operating-point deck of the schematic at tt, run by hand on 2026-12-23.

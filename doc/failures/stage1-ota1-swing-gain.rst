@@ -26,3 +26,8 @@ Fix
 and the input pair is l = 1 um at the same width, still in weak inversion
 (17 uS at tt). The edge gain is now 68.1 dB to 69.9 dB at every corner,
 from a DC sweep of the amplifier alone in the run folder.
+
+Runs
+----
+
+Schematic figures from a stand-alone DC sweep of the amplifier at every corner, run by hand on 2026-12-23. That sweep is not a project bench, and no row reads it.

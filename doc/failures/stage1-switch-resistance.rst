@@ -24,3 +24,8 @@ l = 0.15 um, pfet_01v8_lvt w = 2 um, l = 0.35 um), which measure at most
 (0.5 V and 1.3 V, at most 4.5 kOhm) and the top-plate switches (near 0.5 V)
 stay standard. The CMFB gates also stay standard, because each charges only
 100 fF over a whole phase (about 20 ns at 189 kOhm).
+
+Runs
+----
+
+Schematic figures from stand-alone sweeps of one transmission gate at the slow and cold corner, run by hand on 2026-12-23. They are not a project bench.

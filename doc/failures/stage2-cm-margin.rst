@@ -22,3 +22,8 @@ Each sink was split into two halves. One half is driven by CMC and the
 other by CMREF, the replica that already sets the nominal CMC level. This
 halves the loop gain and adds no bias current. The worst common-mode margin
 is now 70 deg at ss_cold and 72 deg at tt.
+
+Runs
+----
+
+Schematic figures from ``benches/ota2_loop.sp`` under ``signoff sim`` at ss_cold and tt on 2026-12-23.

@@ -20,3 +20,8 @@ Fix
 The input pair was made w=16 l=1, the sinks l=4 and the nmos cascodes l=2.
 The VNC diode was lengthened from l=12 to l=20, which gives the sinks 0.24 V.
 The gain is now 74 dB at tt, ss_cold and ff_hot.
+
+Runs
+----
+
+Schematic figures from ``benches/ota2_loop.sp`` under ``signoff sim`` at tt, ss_cold and ff_hot on 2026-12-23.

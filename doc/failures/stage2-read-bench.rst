@@ -21,5 +21,13 @@ Fix
 
 The bench now sets CMC, the outputs and the summing nodes to their nominal
 levels with ``.ic``. It also takes x2 10 ns before the clock edge that ends
-each P1_2. Start-up of the CMFB from a railed state has not been simulated in
-the full circuit.
+each P1_2. In a 20-cycle piece of the whole-circuit deck (``top_dc`` at
+tt, from its own operating point) the output common mode of stage 2 sat at
+0.873 V from the second cycle on, 27 mV under VCM, while that of stage 1
+started railed and came back within 35 mV of VCM after 10 fs1 cycles,
+inside the 16 cycles that the decode discards.
+
+Runs
+----
+
+Schematic figures from ``benches/int2_read.sp``, run by hand at tt on 2026-12-23.

@@ -30,8 +30,15 @@ ring.
 Fix
 ---
 
-The deck keeps ngspice's default tolerances, with no maximum step, and the
-bench's time-out is 30 minutes. With the default tolerances a 20-cycle piece
+The deck keeps ngspice's default tolerances, with no maximum step. The
+bench's time-out is 30 minutes, and the configuration triples every
+time-out (patience 3), because eight whole-circuit runs side by side took
+2265 s to 2455 s each in CI. With the default tolerances a 20-cycle piece
 gave no decision that disagreed with the sign of its integrator, in either
-stage. The run time misses the plan's 8 minutes and is recorded in the
-README's results.
+stage. The run time misses the plan's 8 minutes. It is recorded in the
+README's results and stands in the pending list.
+
+Runs
+----
+
+Schematic runs of ``top_dc`` under ``signoff sim`` at tt on 2026-12-23, and 2-cycle and 20-cycle pieces of its deck run by hand with ngspice 45.
