@@ -187,6 +187,8 @@ def main():
     g_read = int(g_bits[-1] @ (2 ** np.arange(7, -1, -1)))
     words = decode.words_from_bits(samples[:, 8:20], vddd)
     cal_high = int(np.any(samples[:, 20] > vddd / 2))
+    if g_read != code:
+        raise SystemExit(f"top_dc: the logic holds g code {g_read}, not the loaded {code}")
 
     decode.check_words(words[decode.DISCARD_CYCLES * 4:], g_read)
     bitstreams = np.where(samples[:, 21:23] > vdd / 2, 1, -1)
