@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # Makefile : set-up, main run and tests of antrate
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
+SIGNOFF    ?= signoff
+export PYTHON_EXE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp $(SIGNOFF)
 
-.PHONY: setup main test pytest signoff hold-never-tracks clean
+.PHONY: setup main test pytest signoff layout layout-plot hold-never-tracks \
+        sine-run run-time offset-record crossings clean
 
 # ------------------------------------------------------------ set-up
 # ngspice and Icarus come from Debian where the machine lacks them; signoff
@@ -18,6 +21,16 @@ setup:
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	    $(PYTHON_EXE) -m pip install --quiet --no-cache-dir klayout
+
+# ------------------------------------------------------------ drawn core
+# The GDS is built from the script and never committed.
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # ------------------------------------------------------------ main run
 # The whole circuit with its logic at the typical corner, decoded.
@@ -30,7 +43,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -46,6 +59,21 @@ hold-never-tracks: setup
 	cd build/variants/hold_never_tracks && \
 	    patch -p1 < tests/cases/hold_never_tracks.patch && \
 	    $(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt --samples 0
+
+# A sine at -6 dBFS through the whole circuit, 1024 fs1 cycles after 16.
+sine-run: setup layout
+	SINE_CYCLES=1024 SINE_DBFS=-6 $(SIGNOFF) sim benches/records.toml sine_run --corner tt --samples 0
+
+# The whole-circuit deck with Gear alone and with KLU and bypass, side by
+# side, for the ratio of their CPU times.
+run-time: setup layout
+	$(SIGNOFF) sim benches/records.toml top_dc_gear --corner tt --samples 0 > build/run-time-gear.log 2>&1 & \
+	$(SIGNOFF) sim benches/records.toml top_dc_klu --corner tt --samples 0 > build/run-time-klu.log 2>&1; \
+	wait; cat build/run-time-gear.log build/run-time-klu.log
+
+# Stage-1 offset over 30 fixed-seed mismatch samples at tt.
+offset-record: setup layout
+	$(SIGNOFF) sim benches/offset.toml offset1 --corner tt --samples 30
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ antrate_cmp check: offset, dither step and decision time
 * ---------------------------------------------------------------
 .include circuits/antrate_cmp.spice
 .option method=gear
+* Gear damps the regeneration of a latch left near balance once the step
+* has grown, so the latch can stay there. Every run caps the step.
 
 * ============================================================ supplies and sources
 VDD   vdda 0 {vdd}
@@ -60,7 +62,7 @@ repeat 3
       alter VN dc = vcm - pre/2
       alter @VSP[pulse] = [ 0 $&jump 100n 1n 1n 1 2 ]
       alter @VSN[pulse] = [ 0 $&njump 100n 1n 1n 1 2 ]
-      tran 0.1n 196n
+      tran 0.1n 196n 0 20p
       meas tran dend find v(d) at=195n
       if dend > 0.9
         let hi = mid
@@ -145,7 +147,7 @@ alter VN dc = 0.905
 alter @VSP[pulse] = [ 0 0.01 1.953125u 1n 1n 3.90625u 7.8125u ]
 alter @VSN[pulse] = [ 0 -0.01 1.953125u 1n 1n 3.90625u 7.8125u ]
 save i(vdd) v(d)
-tran 1n 19.6u 0 20n
+tran 1n 19.6u 0 0.2n
 meas tran qdd integ i(vdd) from=3.90625u to=19.53125u
 meas tran dodd find v(d) at=7.8u
 meas tran deven find v(d) at=11.7u

@@ -8,7 +8,7 @@ antrate int2 reading the hold, droop, interstage gain and settling
 .include ../circuits/antrate_ota2.spice
 .include ../circuits/antrate_int2.spice
 .include ../circuits/antrate_cmp.spice
-.param vdd=1.8
+.option method=gear
 .param t1=3.90625u
 .param t2={t1/4}
 .param x1=0.2

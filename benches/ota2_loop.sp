@@ -6,7 +6,6 @@ antrate ota2 loop gain, differential and common mode, every load state
 .include ../circuits/antrate_ota2.spice
 .include ../circuits/antrate_int2.spice
 .include ../circuits/antrate_cmp.spice
-.param vdd=1.8
 
 * ============================================================ supply and references
 vdda  vdda  0 {vdd}

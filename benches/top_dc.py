@@ -17,7 +17,7 @@ import time
 
 import numpy as np
 
-from model import combiner, decode, design
+from model import combiner, decode, design, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -30,6 +30,9 @@ CYCLES = decode.DISCARD_CYCLES + decode.MEAN_CYCLES
 GRID = T2 / 8
 SAMPLE_PHASE = 7        # grid points after a CLK2 rise: 3/8 T2 after the fall
 WORDS = CYCLES * 4
+STATE_PHASE = 3         # grid points after a CLK2 rise: both states static
+PROBES = ["xafe.x1p", "xafe.x1n", "xafe.x2p", "xafe.x2n"]
+OPTIONS = ".options method=gear klu bypass=1"
 LOGIC_SOURCES = ["antrate_dig.sv", "antrate_dig_cosim.sv"]
 
 
@@ -56,7 +59,16 @@ def netlist_text(path):
     return text
 
 
-def deck(header, cells, logic, words_file, vdd, vddd, code):
+def dc_input(u):
+    return f"""* input at {u} of full scale
+vinps inps 0 {VCM_VOLTS + u * FS_VOLTS / 2}
+rinp inps inp 1k
+vinns inns 0 {VCM_VOLTS - u * FS_VOLTS / 2}
+rinn inns inn 1k"""
+
+
+def deck(header, cells, logic, words_file, vdd, vddd, code, cycles=CYCLES,
+         source=None, probes=(), options=""):
     bits_in = " ".join(["gen"] + [f"gl{i}" for i in range(7, -1, -1)]
                        + ["dv2", "dv1", "drst", "dclk"])
     out_y = [f"y{i}" for i in range(11, -1, -1)]
@@ -67,8 +79,9 @@ def deck(header, cells, logic, words_file, vdd, vddd, code):
         f"vgl{i} gls{i} 0 {vddd if (code >> i) & 1 else 0}" for i in range(8))
     load_nodes = " ".join(f"gls{i}" for i in range(7, -1, -1))
     load_digital = " ".join(f"gl{i}" for i in range(7, -1, -1))
-    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl", "v1", "v2"])
-    tstop = CYCLES * T1 + T2
+    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl", "v1", "v2"]
+                     + list(probes))
+    tstop = cycles * T1 + T2
     return f"""* antrate whole circuit at a DC input
 .include {header}
 {cells}
@@ -86,11 +99,7 @@ vrns vrns 0 0.5
 rrn vrns vrefn 1k
 crn vrefn 0 20p
 
-* input at {U_INPUT} of full scale
-vinps inps 0 {VCM_VOLTS + U_INPUT * FS_VOLTS / 2}
-rinp inps inp 1k
-vinns inns 0 {VCM_VOLTS - U_INPUT * FS_VOLTS / 2}
-rinn inns inn 1k
+{source or dc_input(U_INPUT)}
 
 * bench clocks, rising edges aligned at 0
 vclk1 clk1s 0 pulse(0 {vdd} 0 2n 2n {T1 / 2 - 2e-9} {T1})
@@ -114,6 +123,7 @@ aout [{" ".join(outs)}] [{" ".join(analog_outs)}] fromlogic
 rcal acl cal 100
 
 .save {saved}
+{options}
 .tran {GRID} {tstop}
 .control
 set num_threads=1
@@ -125,15 +135,15 @@ wrdata {words_file} {saved}
 """
 
 
-def read_samples(path, columns):
+def read_samples(path, columns, phase=SAMPLE_PHASE, words=WORDS):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * columns:
         raise decode.DecodeError(f"{path} has {data.shape} values, expected {2 * columns} columns")
     times = data[:, 0]
     values = data[:, 1::2]
-    index = np.arange(WORDS) * 8 + SAMPLE_PHASE
+    index = np.arange(words) * 8 + phase
     if index[-1] >= len(times):
-        raise decode.DecodeError(f"the run stopped at {times[-1]:.3e} s, short of {WORDS} words")
+        raise decode.DecodeError(f"the run stopped at {times[-1]:.3e} s, short of {words} words")
     if not np.allclose(times[index], index * GRID, rtol=0, atol=GRID / 100):
         raise decode.DecodeError("the sample grid does not line up with CLK2")
     return values[index]
@@ -172,7 +182,8 @@ def main():
     words_file = workdir / "words.txt"
     deck_file = workdir / "top_dc.sp"
     deck_file.write_text(deck(header, netlist_text(netlist), logic, words_file,
-                              vdd, vddd, code))
+                              vdd, vddd, code, probes=PROBES,
+                              options=" ".join(sys.argv[1:]) or OPTIONS))
 
     wall = time.monotonic()
     result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
@@ -182,7 +193,9 @@ def main():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise SystemExit("top_dc: the whole-circuit run failed")
 
-    samples = read_samples(words_file, 8 + 12 + 3)
+    columns = 8 + 12 + 3 + len(PROBES)
+    samples = read_samples(words_file, columns)
+    states = read_samples(words_file, columns, phase=STATE_PHASE)[:, 23:] / FS_VOLTS
     g_bits = (samples[:, :8] >= vddd / 2).astype(int)
     g_read = int(g_bits[-1] @ (2 ** np.arange(7, -1, -1)))
     words = decode.words_from_bits(samples[:, 8:20], vddd)
@@ -194,11 +207,20 @@ def main():
     bitstreams = np.where(samples[:, 21:23] > vdd / 2, 1, -1)
     write_diagnostics(workdir / "top_dc_diagnostics.txt", words, bitstreams, g_read)
     result_figures = decode.figures(words, U_INPUT)
+    settled = slice(decode.DISCARD_CYCLES * 4, None)
+    frames = np.arange(decode.DISCARD_CYCLES, CYCLES) * 4
+    cmp1_wrong = spectrum.wrong_decisions(states[frames, 0] - states[frames, 1],
+                                          bitstreams[frames, 0])
+    cmp2_wrong = spectrum.wrong_decisions(states[settled, 2] - states[settled, 3],
+                                          bitstreams[settled, 1])
 
     print(f"u_input = {U_INPUT}")
     print(f"mean_fs = {result_figures['mean']:.6f}")
     print(f"err_pct = {result_figures['err_pct']:.4f}")
     print(f"win_rms_pct = {result_figures['win_rms_pct']:.4f}")
+    print(f"cmp1_wrong = {cmp1_wrong}")
+    print(f"cmp2_wrong = {cmp2_wrong}")
+    print(f"wrong_decisions = {cmp1_wrong + cmp2_wrong}")
     print(f"g_code = {g_read}")
     print(f"g_value = {combiner.g_of_code(g_read):.5f}")
     print(f"cal_asserted = {cal_high}")

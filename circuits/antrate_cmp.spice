@@ -15,8 +15,8 @@ XM2  XP    INN   TAIL  VSSA sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.58  as=0.
 * Driven from VREFP and VREFN (0.8 V differential) while dithering, both on VCM
 * otherwise. Keeping L equal to the main pair holds the step within 0.25 V to
 * 0.35 V over the corners.
-XM3  XN    DITHP TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.16  as=0.16  pd=1.68 ps=1.68   $ same L as XM1, 0.3 V step from VREFP/VREFN
-XM4  XP    DITHN TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.5  ad=0.16  as=0.16  pd=1.68 ps=1.68   $ matches XM3
+XM3  XN    DITHP TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58   $ same L as XM1, 0.3 V step from VREFP/VREFN, under 0.38 V at ff and -20 C
+XM4  XP    DITHN TAIL  VSSA sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145 as=0.145 pd=1.58 ps=1.58   $ matches XM3
 
 * cross-coupled pair
 XM5  OUTN  OUTP  XN    VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ regeneration gm

@@ -108,15 +108,4 @@ XMMN2P  LN     P2B    OUTN   VDDA  sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad
 XMMN3   MN     P1     CMREF  VSSA  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CMC side sits near 0.6 V
 XMMN4   MN     P2     CMC    VSSA  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CMC side sits near 0.6 V
 
-* ============================================================ wire loads, estimated until drawn
-CWSP    SUMP   VSSA   5f
-CWSN    SUMN   VSSA   5f
-CWOP    OUTP   VSSA   10f
-CWON    OUTN   VSSA   10f
-CWCM    CMC    VSSA   5f
-CWBA    BA     VSSA   4f
-CWBB    BB     VSSA   4f
-CWTA    TA     VSSA   3f
-CWTB    TB     VSSA   3f
-
 .ends antrate_int1

@@ -6,18 +6,18 @@
 
 * reference diode and pmos mirrors
 XMP0  IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA reference unit
-XMT1  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, 2 x 1 uA
-XMT2  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
-XMS1  SRCP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source 1 uA, slews at tail/2
-XMS2  SRCN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source 1 uA
+XMT1  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail unit, 2 x 1.5 uA for settling
+XMT2  TAIL IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail unit
+XMS1  SRCP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.70 as=8.70 pd=60.58 ps=60.58 $ top source 1.5 uA, sets the slew current, w sets it at l=4
+XMS2  SRCN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.70 as=8.70 pd=60.58 ps=60.58 $ matches XMS1
 
 * input pair
-XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, 17 uS, l=1 holds gain at the swing edges
-XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMI1
+XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion, 18 uS, 96 um2 for offset
+XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMI1
 
 * folded branches
-XMN1  FOLDN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA sink, low vdsat for swing
-XMN2  FOLDP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA sink
+XMN1  FOLDN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 3 uA sink, density of XMR2 so CMREF tracks
+XMN2  FOLDP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 3 uA sink
 XMC1  OUTN VNC FOLDN VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos cascode
 XMC2  OUTP VNC FOLDP VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos cascode
 XMD1  OUTN VPC SRCN VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos cascode
@@ -33,13 +33,6 @@ XMB6  VPC VPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=7  ad=0.1218 as=0.1218 
 
 * common-mode reference replica
 XMR1  CMREF IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.45 uA
-XMR2  CMREF CMREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink density, a quarter of a sink
-
-* wire loads, estimated until drawn
-CWFN  FOLDN VSSA 3f
-CWFP  FOLDP VSSA 3f
-CWON  OUTN  VSSA 5f
-CWOP  OUTP  VSSA 5f
-CWT   TAIL  VSSA 3f
+XMR2  CMREF CMREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sink density at the sinks' length
 
 .ends antrate_ota1

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# sine_run.py : whole modulator with a sine input, states probed
+# ----------------------------------------------------------------------------
+"""Run antrate_afe with its logic on a sine and save bitstreams and states.
+
+Started by signoff as a command bench. SINE_CYCLES sets the fs1 cycles
+after the discarded ones (1024 by default), SINE_DBFS the amplitude.
+Writes sine_run.npz in SIGNOFF_DIR and prints the decision count, the
+SNDR with the best g code and the code itself.
+"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from benches import top_dc
+from model import decode, design, spectrum
+
+T1 = top_dc.T1
+T2 = top_dc.T2
+GRID = top_dc.GRID
+FS_VOLTS = top_dc.FS_VOLTS
+VCM_VOLTS = top_dc.VCM_VOLTS
+BIN = 3
+STATE_PHASE = 3          # grid points after a CLK2 rise, inside P1 of stage 2
+PROBES = ["xafe.x1p", "xafe.x1n", "xafe.x2p", "xafe.x2n", "xafe.hp", "xafe.hn"]
+OPTIONS = ".options method=gear"
+
+
+def sine_source(amplitude, frequency):
+    half = amplitude * FS_VOLTS / 2
+    return f"""* sine of {amplitude:.4f} FS at {frequency:.2f} Hz
+vinps inps 0 sin({VCM_VOLTS} {half} {frequency})
+rinp inps inp 1k
+vinns inns 0 sin({VCM_VOLTS} {-half} {frequency})
+rinn inns inn 1k"""
+
+
+def main():
+    header = top_dc.environment("SIGNOFF_HEADER")
+    netlist = top_dc.environment("SIGNOFF_NETLIST")
+    workdir = pathlib.Path(top_dc.environment("SIGNOFF_DIR"))
+    vdd = float(top_dc.environment("SIGNOFF_VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    cycles = int(os.environ.get("SINE_CYCLES", "1024"))
+    dbfs = float(os.environ.get("SINE_DBFS", "-6"))
+    options = os.environ.get("SINE_OPTIONS", OPTIONS)
+    total = decode.DISCARD_CYCLES + cycles
+    amplitude = 10 ** (dbfs / 20)
+    frequency = BIN / (cycles * T1)
+
+    code = int(os.environ.get("SINE_CODE", design.nominal_code()))
+    logic = top_dc.compile_logic(workdir)
+    words_file = workdir / "words.txt"
+    deck_file = workdir / "sine_run.sp"
+    probes = PROBES
+    deck_file.write_text(top_dc.deck(
+        header, top_dc.netlist_text(netlist), logic, words_file, vdd, vddd, code,
+        cycles=total, source=sine_source(amplitude, frequency), probes=probes,
+        options=options))
+
+    wall = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
+                            capture_output=True, text=True)
+    (workdir / "sine_run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not words_file.exists():
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise SystemExit("sine_run: the whole-circuit run failed")
+
+    data = np.loadtxt(words_file)
+    columns = 8 + 12 + 3 + len(PROBES)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SystemExit(f"sine_run: {words_file} has {data.shape} values")
+    values = data[:, 1::2]
+    ticks = total * 4
+    word_index = np.arange(ticks) * 8 + top_dc.SAMPLE_PHASE
+    state_index = np.arange(ticks) * 8 + STATE_PHASE
+    if word_index[-1] >= len(values):
+        raise SystemExit("sine_run: the run stopped short")
+    words = decode.words_from_bits(values[word_index, 8:20], vddd)
+    bits = np.where(values[word_index, 21:23] > vdd / 2, 1, -1)
+    states = values[state_index, 23:]
+    x1 = (states[:, 0] - states[:, 1]) / FS_VOLTS
+    x2 = (states[:, 2] - states[:, 3]) / FS_VOLTS
+    held = (states[:, 4] - states[:, 5]) / FS_VOLTS
+    np.savez(workdir / "sine_run.npz", words=words, v1=bits[:, 0], v2=bits[:, 1],
+             x1=x1, x2=x2, held=held, code=code, amplitude=amplitude,
+             frequency=frequency, cycles=cycles)
+
+    report = spectrum.sine_report(bits[:, 0], bits[:, 1], words, code, x1, x2,
+                                  cycles, BIN)
+    for name, value in report.items():
+        print(f"{name} = {value}")
+    print(f"sim_wall_s = {time.monotonic() - wall:.1f}")
+    print(f"sim_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# spectrum.py : in-band SNDR of the combined word
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from model import combiner
+
+FS1 = 256e3
+FS2 = 4 * FS1
+BAND_HZ = 2e3
+N_RATE = 4
+DC_BINS = 2
+SIGNAL_HALF_WIDTH = 1
+DECISION_MARGIN = 0.0125   # 10 mV of comparator offset, in FS
+
+
+class SpectrumError(ValueError):
+    """The record is too short, not finite, or has no tone where it should."""
+
+
+def sndr_db(y, signal_bin, band_hz=BAND_HZ, rate=FS2):
+    """SNDR of y (units of FS) in the band, Hann window, coherent tone.
+
+    The tone must sit exactly on signal_bin. Noise is summed over the band
+    less the DC bins and the tone's main lobe, then scaled to the whole band.
+    """
+    y = np.asarray(y, dtype=float)
+    length = len(y)
+    if length < 64 or not np.all(np.isfinite(y)):
+        raise SpectrumError("a record of 64 or more finite samples is needed")
+    band_bins = int(np.floor(band_hz * length / rate))
+    signal = np.arange(signal_bin - SIGNAL_HALF_WIDTH, signal_bin + SIGNAL_HALF_WIDTH + 1)
+    if signal[0] < DC_BINS or signal[-1] > band_bins:
+        raise SpectrumError(f"bin {signal_bin} leaves no room in a band of {band_bins} bins")
+
+    window = np.hanning(length + 1)[:length]
+    power = np.abs(np.fft.rfft((y - y.mean()) * window)) ** 2
+    in_band = np.arange(DC_BINS, band_bins + 1)
+    noise_bins = np.setdiff1d(in_band, signal)
+    if len(noise_bins) == 0:
+        raise SpectrumError("no noise bins left in the band")
+    signal_power = power[signal].sum()
+    noise_power = power[noise_bins].sum() * len(in_band) / len(noise_bins)
+    if signal_power <= 0 or noise_power <= 0:
+        raise SpectrumError("no tone or no noise found")
+    return 10 * np.log10(signal_power / noise_power)
+
+
+def wrong_decisions(states, bits, margin=DECISION_MARGIN):
+    """Decisions whose sign disagrees with their input by more than margin."""
+    states = np.asarray(states, dtype=float)
+    bits = np.asarray(bits)
+    if states.shape != bits.shape or states.size == 0:
+        raise SpectrumError("states and decisions differ in length")
+    return int(np.sum((np.sign(states) != bits) & (np.abs(states) > margin)))
+
+
+def best_code(v1, v2, signal_bin, discard_ticks):
+    """The g code with the highest SNDR, and that SNDR."""
+    best = (None, -np.inf)
+    for code in range(256):
+        y = combiner.combine(v1, v2, code)[discard_ticks:] / 128.0
+        value = sndr_db(y, signal_bin)
+        if value > best[1]:
+            best = (code, value)
+    return best
+
+
+def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin):
+    ticks = N_RATE * cycles
+    discard = len(v1) - ticks
+    frames = np.arange(discard // N_RATE, len(v1) // N_RATE) * N_RATE
+    y_logic = np.asarray(words[discard:], dtype=float) / 128.0
+    best, best_value = best_code(v1, v2, signal_bin, discard)
+    return {
+        "cmp1_wrong": wrong_decisions(np.asarray(x1)[frames], np.asarray(v1)[frames]),
+        "cmp2_wrong": wrong_decisions(np.asarray(x2)[discard:], np.asarray(v2)[discard:]),
+        "sndr_db": round(sndr_db(y_logic, signal_bin), 2),
+        "sndr_best_db": round(best_value, 2),
+        "best_code": best,
+        "sndr_v1_db": round(sndr_db(np.asarray(v1[discard:], dtype=float), signal_bin), 2),
+        "x1_peak_fs": round(float(np.max(np.abs(x1[discard:]))), 4),
+        "x2_peak_fs": round(float(np.max(np.abs(x2[discard:]))), 4),
+    }
