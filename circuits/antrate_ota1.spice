@@ -12,7 +12,7 @@ XMS1  SRCP IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.70 as=8.70 pd=6
 XMS2  SRCN IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.70 as=8.70 pd=60.58 ps=60.58 $ matches XMS1
 
 * input pair
-XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion, 18 uS, 96 um2 for offset
+XMI1  FOLDN INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion, 26 uS at 1.5 uA, 96 um2 for offset
 XMI2  FOLDP INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XMI1
 
 * folded branches

@@ -40,6 +40,6 @@ Runs
 The currents are from an operating point of ota1 alone at tt (1 uA
 reference, ideal common-mode servo), once with the schematic and once with
 the netlist that signoff extracted, in a scratch deck that is not a project
-bench. ``signoff sim signoff/antrate.toml int1_settle --corner tt`` gives
-ota1_idd_ua = 8.00 uA on the extracted leaves after the fix (6.85 uA
-before it).
+bench. The ``int1_settle`` bench of signoff/antrate.toml, run alone at tt,
+gives ota1_idd_ua = 8.00 uA on the extracted leaves after the fix
+(6.85 uA before it).

@@ -48,39 +48,42 @@ output wiring was left as drawn, because the circuit change alone gives
 enough margin.
 
 The cost is about 1.8 uA of supply current (ota1 7.90 uA against 6.07 uA
-in the schematic at tt) and about 2.5 dB of ota1's gain. The gain at 0.9 V
-differential output (0.45 V and 1.35 V a side) is now 68.2 dB at its worst
-corner (ff_hot), against the 66 dB that the in-band budget assumes. The
-common mode of x1 stays within 25 mV of VCM after the largest step at tt and
-ss_cold.
+in the schematic at tt) and about 2.5 dB of ota1's gain. The drawn ota1's
+gain at 0.9 V differential output (0.45 V and 1.35 V a side) is now 68.0 dB
+at its worst corners (ss_hot and ff_hot), against the 66 dB that the
+in-band budget assumes. At the end of the largest step the common mode of
+x1 sits 18 mV below VCM at tt and 31 mV above it at ss_cold (extracted),
+against 13 mV below and 21 mV above for the former schematic. The offset
+record over 30 samples at tt gives a three-sigma stage-1 offset of 6.2 mV
+(0.78% FS) on the schematic, against 0.83% FS before.
 
 Results
 -------
 
 The table below gives the settling time to 0.1% at the largest step
-(u = -0.9, v1 = +1).
+(u = -0.9, v1 = +1), in microseconds.
 
-========================================  =======  =======  =======  =======
-Core                                      tt       ss_cold  ss_hot   ff_hot
-========================================  =======  =======  =======  =======
-Before, extracted (us)                    1.148    1.651    1.261    0.805
-Before, schematic (us)                    --       1.263    --       --
-Currents x1.5, extracted (us)             0.899    1.302    0.984    0.628
-Currents x1.5, schematic (us)             0.604    0.898    --       --
-Currents x1.5 and single-finger mirrors,  0.800    1.133    0.893    0.571
-extracted (us)
-========================================  =======  =======  =======  =======
+=================================  =======  =======  =======  =======
+Core                               tt       ss_cold  ss_hot   ff_hot
+=================================  =======  =======  =======  =======
+Former sizes, extracted            1.148    1.651    1.261    0.805
+Former sizes, schematic            --       1.263    --       --
+Currents x1.5, extracted           0.899    1.302    0.984    0.628
+Currents x1.5, schematic           0.604    0.898    --       --
+Single-finger mirrors, extracted   0.800    1.133    0.893    0.571
+=================================  =======  =======  =======  =======
 
+The last row has both the current increase and the single-finger mirrors.
 ota1's loop margins after the fix, with ota1 and int1 extracted, are given
 below (worst of the three load states).
 
-==============================  =======  =======  =======
-Figure                          ff_hot   tt       ss_cold
-==============================  =======  =======  =======
-Differential phase margin (deg) 79.0     80.2     81.0
-Common-mode phase margin (deg)  79.9     79.8     78.2
-DC gain, mid-scale (dB)         70.5     72.4     73.4
-==============================  =======  =======  =======
+==================================  =======  =======  =======
+Figure                              ff_hot   tt       ss_cold
+==================================  =======  =======  =======
+Differential phase margin (deg)     79.0     80.2     81.0
+Common-mode phase margin (deg)      79.9     79.8     78.2
+DC gain, mid-scale (dB)             70.5     72.4     73.4
+==================================  =======  =======  =======
 
 Runs
 ----
@@ -88,11 +91,14 @@ Runs
 Extracted figures after the fix are from ``signoff run
 signoff/antrate_core.toml`` (build/signoff/antrate_core/spec), which also
 passed DRC, LVS and the area goal (13210 um2, 117.8 um by 112.2 um). The
-intermediate and schematic figures are from ``core_settle`` run alone at
-one corner with the same configuration (``signoff sim``, with
-``--schematic`` for the schematic rows). The loop figures are from
-``signoff sim signoff/antrate.toml ota1_loop`` at each corner, where ota1
-and int1 are simulated as extracted leaves. ``int1_settle`` at ss_cold
-gives 1.133 us on the same leaves. The gain over the swing is from a DC
+intermediate and schematic figures are from ``core_settle``, or a copy of
+it that also prints the common mode of x1, run alone at one corner with
+``signoff sim`` on a copy of the same configuration (``--schematic`` for
+the schematic rows). The loop figures are from the ``ota1_loop`` bench of
+signoff/antrate.toml at each corner, run the same way, where ota1 and int1
+are simulated as extracted leaves. ``int1_settle`` at ss_cold gives
+1.133 us on the same leaves. The figures of the former sizes at tt, ss_hot
+and ff_hot are those of the first signoff run of the drawn core. The gain over the swing is from a DC
 sweep of ota1 alone with an ideal common-mode servo, a scratch deck that is
-not a project bench.
+not a project bench. The offset is from the ``offset1`` bench of
+benches/offset.toml, 30 samples at tt (seeds 1 to 30).
