@@ -73,7 +73,12 @@ run-time: setup layout
 
 # Stage-1 offset over 30 fixed-seed mismatch samples at tt.
 offset-record: setup layout
-	$(SIGNOFF) sim benches/offset.toml offset1 --corner tt --samples 30
+	$(SIGNOFF) sim benches/offset.toml offset1 --corner tt --samples 30 -j 3
+
+# Short block benches at the crossings of the supply, temperature and
+# passive ranges.
+crossings: setup
+	$(SIGNOFF) run benches/crossings.toml -j 3 --out build/crossings
 
 clean:
 	rm -rf build

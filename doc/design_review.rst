@@ -110,6 +110,77 @@ listed in ``signoff/pending``).
      - The project's own row ``win_rms_all`` holds ``win_rms_pct`` to 2% at
        every corner from the same runs.
      - ``top_dc`` at every corner (now).
+   * - R12
+     - Three sigma of the stage-1 offset, from four whole-circuit samples,
+       reaches 1.5% to 1.8% FS against dc_mean's 2%.
+     - High
+     - The input pair, sinks and top sources of ota1 were enlarged until
+       three sigma fell under 1% FS (8 mV).
+     - ``benches/offset1.sp`` over 30 samples (``make offset-record``),
+       recorded before and after in ``doc/stage1-offset.rst``, then
+       ``dc_mean_mismatch`` (now); LMS cases at three sigma (later).
+   * - R13
+     - From the operating point the summing nodes float near 0 V, and the
+       common modes recover only after about 17 fs1 cycles.
+     - Medium
+     - The CAL sequence waits 64 fs1 cycles before the LMS samples.
+     - The LMS bench, the model's calibration and the reset test (later,
+       with the calibration logic).
+   * - R14
+     - No CI figure sees the clock generators' non-overlap.
+     - Medium
+     - Project row ``nonoverlap`` of at least 2 ns at every corner. Its
+       first run found the early phases rising 0.13 ns to 0.41 ns after the
+       other phase's late output, so the early phase now comes from a NAND
+       of the NOR output and the end of the delay line.
+     - ``nonoverlap`` at every corner (now).
+   * - R15
+     - CI's time depends on the host by a factor of three, and the
+       whole-circuit runs are most of it.
+     - Medium
+     - The whole-circuit decks integrate with Gear, KLU and device bypass,
+       accepted because the decision count stays zero at the four corners.
+     - CPU ratios measured side by side with ``make run-time`` and the
+       trapezoidal deck, recorded in section 2 (now).
+   * - R16
+     - The supply current was taken while the loops recover.
+     - Low
+     - ``idd`` integrates cycles 20 to 28 and prints cycles 4 to 12 beside
+       them.
+     - ``idd`` (now).
+   * - R17
+     - The assembled core is never checked, so a swap across the seam
+       between the leaves passes every bench.
+     - High
+     - ``antrate_core`` is drawn and checked in ``signoff/antrate_core.toml``
+       (DRC, LVS, extraction, area, settling), and the leaves are simulated
+       extracted in ``signoff/antrate.toml``.
+     - ``signoff/antrate_core.toml`` and its planted fault
+       ``core_seam_swap`` (now).
+   * - R18
+     - One seed is not one chip in two decks, because mismatch is drawn per
+       instance in netlist order.
+     - Medium
+     - The model's mismatch samples are its own draws, and block benches
+       hold every instance a sample needs in one deck.
+     - The model's block benches (later, with the model).
+   * - R19
+     - A short LMS decimation leaves g biased by about 0.7 / M^2.
+     - Medium
+     - The LMS decimates over at least 16 fs1 cycles.
+     - The LMS bench against the model's in-band optimum (later, with the
+       calibration logic).
+   * - R20
+     - The trapezoidal rule flips resolved comparator decisions, and a
+       sine through the whole circuit decoded 25 dB to 35 dB.
+     - High
+     - Every transient bench that holds a comparator integrates with Gear.
+       ``top_dc`` counts the decisions of cmp1 and cmp2 that disagree with
+       the sign of their input by more than 10 mV, as the project row
+       ``decisions``. A sine run saves the states of both stages and checks
+       each step against its equation.
+     - ``decisions`` at every corner (now); ``make sine-run``, recorded in
+       section 2 (now).
 
 2. Recorded runs
 ================
