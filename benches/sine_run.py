@@ -12,8 +12,6 @@ SNDR with the best g code and the code itself.
 import os
 import pathlib
 import resource
-import subprocess
-import sys
 import time
 
 import numpy as np
@@ -58,19 +56,13 @@ def main():
     logic = top_dc.compile_logic(workdir)
     words_file = workdir / "words.txt"
     deck_file = workdir / "sine_run.sp"
-    probes = PROBES
     deck_file.write_text(top_dc.deck(
         header, top_dc.netlist_text(netlist), logic, words_file, vdd, vddd, code,
-        cycles=total, source=sine_source(amplitude, frequency), probes=probes,
+        cycles=total, source=sine_source(amplitude, frequency), probes=PROBES,
         options=options))
 
     wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / "sine_run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not words_file.exists():
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise SystemExit("sine_run: the whole-circuit run failed")
+    top_dc.run_deck(deck_file, words_file, "sine_run")
 
     data = np.loadtxt(words_file)
     columns = 8 + 12 + 3 + len(PROBES)

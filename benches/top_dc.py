@@ -135,6 +135,16 @@ wrdata {words_file} {saved}
 """
 
 
+def run_deck(deck_file, words_file, bench):
+    """Run one whole-circuit deck in its folder and keep its log."""
+    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=deck_file.parent,
+                            capture_output=True, text=True)
+    (deck_file.parent / f"{bench}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not words_file.exists():
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise SystemExit(f"{bench}: the whole-circuit run failed")
+
+
 def read_samples(path, columns, phase=SAMPLE_PHASE, words=WORDS):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * columns:
@@ -186,12 +196,7 @@ def main():
                               options=" ".join(sys.argv[1:]) or OPTIONS))
 
     wall = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / "top_dc.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not words_file.exists():
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise SystemExit("top_dc: the whole-circuit run failed")
+    run_deck(deck_file, words_file, "top_dc")
 
     columns = 8 + 12 + 3 + len(PROBES)
     samples = read_samples(words_file, columns)
