@@ -70,27 +70,37 @@ class Sheet:
 
 
 # ============================================================ vias
+# Each via: its cut and the squares of the two metals that it joins (cut
+# and enclosures from the kit's rules for the cut and its landing metals).
+VIAS = {
+    "mcon": ("MCON", 0.17, (("M1", 0.29),)),
+    "via1": ("VIA1", 0.15, (("M1", 0.32), ("M2", 0.32))),
+    "via2": ("VIA2", 0.2, (("M2", 0.37), ("M3", 0.4))),
+    "via3": ("VIA3", 0.2, (("M3", 0.4), ("M4", 0.33))),
+}
+
+
+def via(kind, sheet, x, y):
+    cut, size, metals = VIAS[kind]
+    sheet.square(cut, x, y, size)
+    for layer, square in metals:
+        sheet.square(layer, x, y, square)
+
+
 def mcon(sheet, x, y):
-    sheet.square("MCON", x, y, 0.17)
-    sheet.square("M1", x, y, 0.29)
+    via("mcon", sheet, x, y)
 
 
 def via1(sheet, x, y):
-    sheet.square("VIA1", x, y, 0.15)
-    sheet.square("M1", x, y, 0.32)
-    sheet.square("M2", x, y, 0.32)
+    via("via1", sheet, x, y)
 
 
 def via2(sheet, x, y):
-    sheet.square("VIA2", x, y, 0.2)
-    sheet.square("M2", x, y, 0.37)
-    sheet.square("M3", x, y, 0.4)
+    via("via2", sheet, x, y)
 
 
 def via3(sheet, x, y):
-    sheet.square("VIA3", x, y, 0.2)
-    sheet.square("M3", x, y, 0.4)
-    sheet.square("M4", x, y, 0.33)
+    via("via3", sheet, x, y)
 
 
 def vline(sheet, layer, x, y0, y1, width):
