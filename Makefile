@@ -58,6 +58,7 @@ hold-never-tracks: setup
 	git ls-files -z | xargs -0 cp --parents -t build/variants/hold_never_tracks
 	cd build/variants/hold_never_tracks && \
 	    patch -p1 < tests/cases/hold_never_tracks.patch && \
+	    $(PYTHON_EXE) layout/core.py && \
 	    $(SIGNOFF) sim signoff/antrate.toml top_dc --corner tt --samples 0
 
 # A sine at -6 dBFS through the whole circuit, 1024 fs1 cycles after 16.

@@ -6,18 +6,20 @@
 Started by signoff as a command bench. SINE_CYCLES sets the fs1 cycles
 after the discarded ones (1024 by default), SINE_DBFS the amplitude.
 Writes sine_run.npz in SIGNOFF_DIR and prints the decision count, the
-SNDR with the best g code and the code itself.
+SNDR with the best g code and the code itself. With --ideal it runs no
+circuit and prints the same figures of the ideal stages for the same tone.
 """
 
 import os
 import pathlib
 import resource
+import sys
 import time
 
 import numpy as np
 
 from benches import top_dc
-from model import decode, design, spectrum
+from model import combiner, decode, design, ideal, spectrum
 
 T1 = top_dc.T1
 T2 = top_dc.T2
@@ -84,13 +86,37 @@ def main():
              x1=x1, x2=x2, held=held, code=code, amplitude=amplitude,
              frequency=frequency, cycles=cycles)
 
+    # the input that each fs1 cycle samples, at the end of its P1
+    sampled = amplitude * np.sin(2 * np.pi * frequency * (np.arange(total) + 0.5) * T1)
     report = spectrum.sine_report(bits[:, 0], bits[:, 1], words, code, x1, x2,
-                                  cycles, BIN)
+                                  cycles, BIN, u=sampled, b1=design.ratios()["b1"])
     for name, value in report.items():
         print(f"{name} = {value}")
     print(f"sim_wall_s = {time.monotonic() - wall:.1f}")
     print(f"sim_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
+def ideal_main():
+    """The same tone through the ideal stages of model/ideal.py, no circuit."""
+    cycles = int(os.environ.get("SINE_CYCLES", "1024"))
+    dbfs = float(os.environ.get("SINE_DBFS", "-6"))
+    code = int(os.environ.get("SINE_CODE", design.nominal_code()))
+    total = decode.DISCARD_CYCLES + cycles
+    amplitude = 10 ** (dbfs / 20)
+    frames = np.arange(total)
+    # stage 1 samples its input at the end of each frame's P1
+    u = amplitude * np.sin(2 * np.pi * BIN * frames / cycles)
+    v1, v2 = ideal.simulate(u, total)
+    discard = decode.DISCARD_CYCLES * ideal.N_RATE
+    y = combiner.combine(v1, v2, code)[discard:] / 128.0
+    best, best_value = spectrum.best_code(v1, v2, BIN, discard)
+    print(f"ideal_sndr_db = {spectrum.sndr_db(y, BIN):.2f}")
+    print(f"ideal_sndr_best_db = {best_value:.2f}")
+    print(f"ideal_best_code = {best}")
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--ideal"]:
+        ideal_main()
+    else:
+        main()

@@ -33,6 +33,10 @@ WORDS = CYCLES * 4
 STATE_PHASE = 3         # grid points after a CLK2 rise: both states static
 PROBES = ["xafe.x1p", "xafe.x1n", "xafe.x2p", "xafe.x2n"]
 OPTIONS = ".options method=gear klu bypass=1"
+# Longest time step. With the default (the 122 ns grid) a step of about
+# 110 ns ending at a clock edge let the comparators' SR latches settle in
+# the other state while P2 was on; see doc/failures/whole-circuit-latch-step.rst.
+TMAX = 10e-9
 LOGIC_SOURCES = ["antrate_dig.sv", "antrate_dig_cosim.sv"]
 
 
@@ -124,7 +128,7 @@ rcal acl cal 100
 
 .save {saved}
 {options}
-.tran {GRID} {tstop}
+.tran {GRID} {tstop} 0 {TMAX}
 .control
 set num_threads=1
 run
@@ -218,6 +222,9 @@ def main():
                                           bitstreams[frames, 0])
     cmp2_wrong = spectrum.wrong_decisions(states[settled, 2] - states[settled, 3],
                                           bitstreams[settled, 1])
+    step_misses = spectrum.step_misses(states[frames, 0] - states[frames, 1],
+                                       bitstreams[frames, 0], U_INPUT,
+                                       design.ratios()["b1"])
 
     print(f"u_input = {U_INPUT}")
     print(f"mean_fs = {result_figures['mean']:.6f}")
@@ -226,6 +233,7 @@ def main():
     print(f"cmp1_wrong = {cmp1_wrong}")
     print(f"cmp2_wrong = {cmp2_wrong}")
     print(f"wrong_decisions = {cmp1_wrong + cmp2_wrong}")
+    print(f"stage1_step_misses = {step_misses}")
     print(f"g_code = {g_read}")
     print(f"g_value = {combiner.g_of_code(g_read):.5f}")
     print(f"cal_asserted = {cal_high}")

@@ -185,33 +185,100 @@ listed in ``signoff/pending``).
 2. Recorded runs
 ================
 
-The runs below were made outside CI, each once, on the schematics. Their
-figures come from ``top_dc`` at the typical corner with the nominal g code
-(120) and with mismatch off.
+The runs below were made outside CI, each once, by the named make
+targets. Each names the netlist that it simulated: "extracted" means the
+drawn ota1 and int1 with their extracted wiring capacitance and every other
+cell from its schematic.
+
+2.1 Whole circuit at 0.3 FS
+---------------------------
+
+``top_dc`` at tt with the nominal g code (120) and mismatch off.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 25 15 15 15
+   :widths: 28 26 10 12 12 12
 
    * - Run
-     - Command
+     - Command, netlist
      - ``err_pct``
      - ``win_rms_pct``
-     - Wall time
-   * - Whole circuit as designed
-     - ``make main``
+     - Decisions
+     - CPU time
+   * - Whole circuit as designed, first cut
+     - ``make main``, schematic, trapezoidal rule
      - 0.0017
      - 0.538
-     - 1643 s
-   * - Hold that never tracks (R5)
-     - ``make hold-never-tracks``
+     - not counted
+     - 1625 s
+   * - Hold that never tracks (R5), first cut
+     - ``make hold-never-tracks``, schematic, trapezoidal rule
      - 0.011
      - 2.853
-     - 1769 s
+     - not counted
+     - 1769 s (wall)
+   * - Whole circuit as designed
+     - CI run of commit e787412, extracted, Gear with KLU and bypass
+     - 0.0437
+     - 0.564
+     - 0
+     - 794 s
+   * - Hold that never tracks (R5)
+     - ``make hold-never-tracks`` on commit e787412 and this target's
+       layout step, extracted, Gear with KLU and bypass
+     - 0.0195
+     - 2.825
+     - 0
+     - 631 s
 
 The hold that never tracks leaves the decoded mean within 0.02% FS, while
 the short-window rms rises above its 2% limit, close to the 2.9% that ideal
-stages give with stage 2 dead. Both runs shared the machine with one other
-whole-circuit run. The first whole-circuit run took 27 minutes against the
-8 minutes allowed by the plan (R9), so the time-outs of the sign-off
-configuration are tripled and the miss stands in the pending list.
+stages give with stage 2 dead; the target ends in an error because that
+copy misses ``main_typical`` and ``win_rms_all``, as it should. The CPU
+times compare only within a row pair: the first cut's two runs shared one
+machine, the CI run shared an 8-core machine with seven other whole-circuit
+runs, and the last run had the machine nearly to itself beside one sine
+run.
+
+2.2 Run time of the integration options (R15)
+---------------------------------------------
+
+Each pair ran side by side at tt on one machine, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Deck
+     - CPU time
+     - Against
+     - Ratio
+   * - Gear with KLU and bypass, against the trapezoidal rule
+     - 705.4 s
+     - 918.9 s
+     - 0.77
+   * - Gear with KLU and bypass, against Gear alone (``make run-time``)
+     - 585 s
+     - 1026 s
+     - 0.57
+
+Gear with KLU and bypass counted zero decisions off by more than 10 mV at
+the four corners with the extracted core (CI run of commit e787412), so it
+is the whole-circuit decks' option. The trapezoidal rule is not accepted
+(R20). The whole CI run of commit e787412 took 18 minutes of wall time and
+6960 s of CPU time on an 8-core machine, against 41 minutes and 19245 s for
+the first cut's CI on another machine.
+
+2.3 Sine through the whole circuit (R20)
+----------------------------------------
+
+SINE_PLACEHOLDER
+
+2.4 Other records
+-----------------
+
+- Stage-1 offset over 30 mismatch samples (``make offset-record``), before
+  and after the sizing, with its contributors: ``doc/stage1-offset.rst``.
+- Crossings of supply, temperature and passives (``make crossings``):
+  ``doc/crossings.rst``.
+- Design failures, each with its cause and fix: ``doc/failures/``.

@@ -267,12 +267,56 @@ and a common-mode PM of 72.2 deg at ff_hot, and settle in 0.898 us at
 ss_cold and 0.604 us at tt. The extracted core is not part of this
 record.
 
-6. Runs
+6. The decoded DC mean under mismatch
+=====================================
+
+``dc_mean_mismatch`` runs ``top_dc`` at tt over signoff's four mismatch
+samples (seeds 1 to 4) in ``signoff/antrate.toml``. The first cut's CI gave
+0.265% to 0.852% FS, on the schematics with the trapezoidal rule. After the
+sizing and the current step, the CI run of commit e787412 (Gear with KLU
+and bypass, extracted ota1 and int1, the other cells from their schematics)
+gave the figures below. The two runs differ in the integration method and
+in the drawn leaves as well as in ota1, so they compare only roughly; the
+seed-by-seed draws differ too, because the extracted leaves hold their
+devices in another order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Sample
+     - ``err_pct`` (% FS)
+     - ``win_rms_pct`` (% FS)
+     - Decisions off by more than 10 mV
+   * - 1
+     - 0.392
+     - 0.662
+     - 1 (cmp1)
+   * - 2
+     - 0.338
+     - 0.594
+     - 0
+   * - 3
+     - 0.003
+     - 0.534
+     - 0
+   * - 4
+     - 0.076
+     - 0.571
+     - 3 (cmp1)
+
+In samples 1 and 4 every cmp1 decision agrees with one threshold, which
+lies between +10.5 mV and +12.6 mV in sample 1 and between -23.6 mV and
+-15.6 mV in sample 4 (read from the states that the run saved): that is
+cmp1's own offset under mismatch, not a flipped decision.
+
+7. Runs
 =======
 
-Every figure here is from the schematics and was run on 2026-12-23. The
-before record and the before column of section 5 are from commit 5b93188.
+Every figure of sections 2 to 5 is from the schematics and was run on
+2026-12-23; section 6 names its own run. The before record and the before
+column of section 5 are from commit 5b93188.
 The sized and present records are from the working tree on top of it, with
 ota1 as described in section 1. The contributor runs are copies of each
 record's sample netlists, run by ngspice with signoff's start-up file.
-A swing-edge gain sweep of the resized ota1 was not run.
+No recorded swing-edge gain sweep of the resized ota1 was made.

@@ -55,6 +55,22 @@ def wrong_decisions(states, bits, margin=DECISION_MARGIN):
     return int(np.sum((np.sign(states) != bits) & (np.abs(states) > margin)))
 
 
+def step_misses(x1, v1, u, b1, margin=DECISION_MARGIN):
+    """Stage-1 steps x1(n+1) - x1(n) off b1 (u(n) - v1(n)) by more than margin.
+
+    x1 and u are in FS, one value a fs1 cycle; u(n) is the input that cycle n
+    samples. A decision that flips and flips back between strobes leaves its
+    mark here, where the decision count at the strobe cannot see it.
+    """
+    x1 = np.asarray(x1, dtype=float)
+    v1 = np.asarray(v1, dtype=float)
+    u = np.broadcast_to(np.asarray(u, dtype=float), x1.shape)
+    if x1.shape != v1.shape or x1.size < 2:
+        raise SpectrumError("states and decisions differ in length")
+    error = np.diff(x1) - b1 * (u[:-1] - v1[:-1])
+    return int(np.sum(np.abs(error) > margin))
+
+
 def best_code(v1, v2, signal_bin, discard_ticks):
     """The g code with the highest SNDR, and that SNDR."""
     best = (None, -np.inf)
@@ -66,7 +82,7 @@ def best_code(v1, v2, signal_bin, discard_ticks):
     return best
 
 
-def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin):
+def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin, u=None, b1=0.5):
     ticks = N_RATE * cycles
     discard = len(v1) - ticks
     frames = np.arange(discard // N_RATE, len(v1) // N_RATE) * N_RATE
@@ -75,6 +91,9 @@ def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin):
     return {
         "cmp1_wrong": wrong_decisions(np.asarray(x1)[frames], np.asarray(v1)[frames]),
         "cmp2_wrong": wrong_decisions(np.asarray(x2)[discard:], np.asarray(v2)[discard:]),
+        **({} if u is None else {"stage1_step_misses": step_misses(
+            np.asarray(x1)[frames], np.asarray(v1)[frames],
+            np.asarray(u)[frames // N_RATE], b1)}),
         "sndr_db": round(sndr_db(y_logic, signal_bin), 2),
         "sndr_best_db": round(best_value, 2),
         "best_code": best,

@@ -89,3 +89,32 @@ def test_wrong_decisions_beyond_the_margin_are_counted():
 def test_decisions_of_another_length_fail():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.wrong_decisions(np.zeros(4), np.ones(5))
+
+
+# ------------------------------------------------------------ sine reference
+def test_sine_reference_of_ideal_stages(capsys, monkeypatch):
+    from benches import sine_run
+    monkeypatch.setenv("SINE_CYCLES", "1024")
+    monkeypatch.setenv("SINE_DBFS", "-6")
+    sine_run.ideal_main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ideal_sndr_db"]) > 72
+    assert float(printed["ideal_sndr_best_db"]) >= float(printed["ideal_sndr_db"])
+    assert abs(int(printed["ideal_best_code"]) - 120) <= 8
+
+
+# ------------------------------------------------------------ stage-1 steps
+def test_stage1_steps_off_their_equation_are_counted():
+    v1, _ = ideal.simulate(0.3, 64)
+    frames = np.arange(0, len(v1), ideal.N_RATE)
+    x1 = np.zeros(len(frames))
+    for n in range(1, len(frames)):
+        x1[n] = x1[n - 1] + 0.5 * (0.3 - v1[frames[n - 1]])
+    assert spectrum.step_misses(x1, v1[frames], 0.3, 0.5) == 0
+    x1[20:] -= 0.05 * v1[frames[19]]     # one DAC step short by a tenth
+    assert spectrum.step_misses(x1, v1[frames], 0.3, 0.5) == 1
+
+
+def test_stage1_steps_of_another_length_fail():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.step_misses(np.zeros(4), np.ones(5), 0.0, 0.5)

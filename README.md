@@ -33,44 +33,92 @@ The signal path, the clock generators and the logic are shown below.
 
 ## 2. Results
 
-All figures below come from the schematics (no layout is drawn yet), with
-ngspice 45 and the kit's sky130A models. They were printed by the named
-benches in one `bash .ci/run` on a fresh clone (`signoff run
-signoff/antrate.toml`, 2026-12-23), with mismatch off unless a row says so.
-The limits are the specification's.
+The figures below were printed by the named benches in one `bash .ci/run`
+on a fresh clone with an empty HOME (commit e787412, 2026-12-23; `signoff
+run` of `signoff/antrate.toml` and `signoff/antrate_core.toml`), with
+ngspice 45 and the kit's sky130A models, and with mismatch off unless a row
+says so. The limits are the specification's. "Extracted" means that the
+stage-1 core, `antrate_ota1` and `antrate_int1`, was simulated from its
+drawn layout with the wiring capacitance that Magic extracted (no wire
+resistance), and every other cell from its schematic. "Schematic" means that
+every cell was simulated from its schematic.
 
-| Row | Limit | Figure | Corners | Bench |
+| Row | Limit | Figure | Corners | Bench, netlist |
 |---|---|---|---|---|
-| dc_mean | at most 2% FS | 0.0017% (tt) to 0.0212% (ss_cold) | all four | `top_dc`, schematic |
-| dc_mean_mismatch | at most 2% FS | 0.265% to 0.852% | tt, 4 samples | `top_dc`, schematic |
-| main_typical | at most 2% FS | 0.538% | tt | `top_dc`, schematic |
-| win_rms_all (project row) | at most 2% FS | 0.480% (ff_hot) to 0.587% (ss_hot); 0.578% to 1.051% over the 4 samples | all four | `top_dc`, schematic |
-| settling | at most 1.6 us | 0.579 us (ff_hot) to 1.282 us (ss_cold) | all four | `int1_settle`, schematic |
-| ota1_pm | at least 55 deg | 78.0 deg (ff_hot) to 80.9 deg | all four | `ota1_loop`, schematic |
-| ota1_cm_pm | at least 55 deg | 64.1 deg (ss_hot) to 66.1 deg | all four | `ota1_loop`, schematic |
+| dc_mean | at most 2% FS | 0.0029% (ff_hot) to 0.0454% (ss_cold) | all four | `top_dc`, extracted |
+| dc_mean_mismatch | at most 2% FS | 0.0029% to 0.392% | tt, 4 samples | `top_dc`, extracted |
+| main_typical | at most 2% FS | 0.564% | tt | `top_dc`, extracted |
+| win_rms_all (project row) | at most 2% FS | 0.494% (ff_hot) to 0.564% (tt); 0.534% to 0.662% over the 4 samples | all four | `top_dc`, extracted |
+| decisions (project row) | 0 | 0 | all four | `top_dc`, extracted |
+| settling | at most 1.6 us | 0.571 us (ff_hot) to 1.132 us (ss_cold) | all four | `int1_settle`, extracted |
+| ota1_pm | at least 55 deg | 79.0 deg (ff_hot) to 81.0 deg | all four | `ota1_loop`, extracted |
+| ota1_cm_pm | at least 55 deg | 78.2 deg (ss_cold) to 79.9 deg | all four | `ota1_loop`, extracted |
 | ota2_pm | at least 55 deg | 64.3 deg (ff_hot) to 74.5 deg | all four | `ota2_loop`, schematic |
 | ota2_cm_pm | at least 55 deg | 69.7 deg (ss_cold) to 71.8 deg | all four | `ota2_loop`, schematic |
-| supply_current | at most 30 uA (stretch 20) | 12.9 uA | tt | `idd`, schematic |
+| supply_current | at most 30 uA (stretch 20) | 13.31 uA (cycles 20 to 28; 13.29 uA over cycles 4 to 12) | tt | `idd`, extracted |
 | bias_startup | at most 20 us | 10.12 us to 10.32 us (ss_cold) | all four | `bias_start`, schematic |
+| nonoverlap (project row) | at least 2 ns | 6.28 ns (ff_hot) to 10.34 ns (ss_hot); longest 11.2 ns to 18.6 ns | all four | `nonoverlap`, schematic |
 | reset_test | 0 unknown bits | 0 | logic | `rtl_reset`, Icarus |
+| core_settling (`antrate_core`) | at most 1.6 us | 0.572 us (ff_hot) to 1.133 us (ss_cold) | all four | `core_settle`, extracted core |
+| core area (goal) | at most 14400 um2 | 13210 um2 (117.8 um by 112.2 um) | | Magic |
 
-The planted fault `startup_open` (the start-up injector's drain on a
-mistyped net) was caught by `bias_start`, which printed 40 us with the bias
-dead at every corner. The rows of the model (SNDR, calibration cycles,
-stage-2 noise drop, model agreement), of the LMS and of the logic's flow are
-not measured yet and stand in `signoff/pending`. The settling and
-phase-margin rows are judged on the extracted core once it is drawn, and
-until then their figures are the schematic's. The whole-circuit runs load
-the nominal g code 120 (g = 2.641) from the capacitor ratios and the hold
-droop, not yet the code of the model's calibration.
+The drawn cells pass DRC in Magic and KLayout, match their schematics in
+netgen (`antrate_ota1` 21 devices, `antrate_int1` 78, `antrate_core` 99),
+and carry 533 fF, 914 fF and 1448 fF of extracted wiring capacitance.
+Antenna and density rules were not run. The planted faults were caught:
+`startup_open` (the start-up injector's drain on a mistyped net) by
+`bias_start`, with the bias dead at every corner, and `core_seam_swap` (the
+summing-node tracks crossed at the seam between the drawn leaves) by LVS of
+`antrate_core`.
 
-The first whole-circuit run (`make main`, `top_dc` at tt) took 1643 s of
-wall time and 1625 s of CPU time while one other whole-circuit run shared
-the machine, against the 8 minutes that the plan allows a run. In CI the
-eight whole-circuit runs (four corners, four mismatch samples) ran side by
-side and took 2265 s to 2455 s each. The whole `bash .ci/run`, pytest and
-`signoff run signoff/antrate.toml`, took 41 minutes of wall time and
-19245 s (5.3 hours) of CPU time.
+The decision count judges each comparator decision against the sign of its
+input at the strobe, with a margin of 10 mV for the comparator's offset. In
+the mismatch samples, which the row does not judge, sample 1 gave one such
+decision and sample 4 gave three. In both, every decision of cmp1 lies on
+the side of one threshold, between +10.5 mV and +12.6 mV in sample 1 and
+between -23.6 mV and -15.6 mV in sample 4 (read from the saved states of
+that run): cmp1's own offset under mismatch, not a flipped decision. The
+comparators' offset under mismatch has no bench of its own yet; it is an
+input of the model.
+
+The rows of the model (SNDR, calibration cycles, stage-2 noise drop, model
+agreement), of the LMS and of the logic's flow are not measured yet and
+stand in `signoff/pending`. The whole-circuit runs load the nominal g code
+120 (g = 2.641) from the capacitor ratios and the hold droop, not yet the
+code of the model's calibration.
+
+### Run time
+
+The whole-circuit decks integrate with Gear, KLU and device bypass
+(`.options method=gear klu bypass=1`). Run side by side at tt on one
+machine with the extracted core, the trapezoidal deck took 918.9 s of CPU
+time and this deck 705.4 s (0.77); Gear alone took 1026 s against 585 s
+for this deck (0.57), on a heavily loaded machine. In the CI run above the
+eight whole-circuit runs took 778 s to 817 s of CPU time each, side by side
+on an 8-core machine, and the whole `bash .ci/run` took 18 minutes of wall
+time and 6960 s of CPU time (user and system), against 41 minutes and
+19245 s for the first cut's CI on another machine with the trapezoidal
+decks. Hosts differ in speed by up to three times, so only the ratios
+measured side by side compare the options.
+
+### Recorded runs outside CI
+
+These are run by make targets and recorded in `doc/`:
+
+- `make offset-record`: stage-1 offset over 30 mismatch samples at tt
+  (schematic), three sigma 6.22 mV (0.78% FS) against 14.69 mV before the
+  sizing; in `doc/stage1-offset.rst`.
+- `make crossings`: each block's shortest bench at the supply,
+  temperature and passive crossings (schematic), every figure met; in
+  `doc/crossings.rst`.
+- `make run-time`: Gear alone against Gear with KLU and bypass, side by
+  side.
+- `make hold-never-tracks` and `make sine-run`: in the design review's
+  recorded runs (`doc/design_review.rst`, section 2).
+
+The drawn core, made by `make layout-plot` from the GDS:
+
+![drawn stage-1 core](doc/core_layout.png)
 
 ## 3. Use
 
@@ -83,9 +131,12 @@ make main
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. The project
-needs these tools on the path: ngspice, Icarus Verilog (`iverilog`, `vvp`)
-and `signoff`, the project's sign-off command. The last line of `signoff run`
+Both install the Python packages of `requirements.txt` first, and the
+klayout module for `$PYTHON_EXE` where it lacks one. The project needs
+these tools on the path: ngspice, Icarus Verilog (`iverilog`, `vvp`), Magic,
+netgen and KLayout (for the drawn core's checks), and `signoff`, the
+project's sign-off command. `make test` draws the core (`make layout`)
+before the sign-off. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which lists each row, cell
 and planted fault that is not met or not built yet, with its reason. CI runs
@@ -97,10 +148,11 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a file, the eight leaf cells and the analog top `antrate_afe` |
+| `circuits/` | one SPICE subcircuit a file, the eight leaf cells, the analog top `antrate_afe` and the assembled stage-1 core `antrate_core` |
+| `layout/` | `core.py`, which draws `antrate_ota1`, `antrate_int1` and `antrate_core` into `build/gds/`, and `plot.py`, which makes the README's picture |
 | `rtl/` | the logic `antrate_dig.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks and command benches; `cmp_check`, `clkgen_check` and `int2_read` are block benches run by hand, outside CI |
+| `benches/` | ngspice decks and command benches; `cmp_check`, `clkgen_check` and `int2_read` are block benches run by hand, and `records.toml`, `offset.toml` and `crossings.toml` are configurations of recorded runs, all outside CI |
 | `model/` | decoding, the bit-true combiner and the ideal-stage model |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with inputs the project writes in `tests/cases/` |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, the offset and crossings records, the layout picture and design failure notes (`doc/failures/`) |
