@@ -174,13 +174,17 @@ listed in ``signoff/pending``).
      - The trapezoidal rule flips resolved comparator decisions, and a
        sine through the whole circuit decoded 25 dB to 35 dB.
      - High
-     - Every transient bench that holds a comparator integrates with Gear.
+     - Every transient bench that holds a comparator integrates with Gear,
+       with the time step held to 10 ns in the whole-circuit decks, after
+       the first sine run showed that Gear's long steps also let a latch
+       change state (``doc/failures/whole-circuit-latch-step.rst``).
        ``top_dc`` counts the decisions of cmp1 and cmp2 that disagree with
        the sign of their input by more than 10 mV, as the project row
-       ``decisions``. A sine run saves the states of both stages and checks
-       each step against its equation.
-     - ``decisions`` at every corner (now); ``make sine-run``, recorded in
-       section 2 (now).
+       ``decisions``, and the stage-1 steps off b1 (u - v1) by more than
+       10 mV, as the project row ``stage1_steps``. A sine run saves the
+       states of both stages and prints both counts.
+     - ``decisions`` and ``stage1_steps`` at every corner (now);
+       ``make sine-run``, recorded in section 2 (now).
 
 2. Recorded runs
 ================
@@ -223,9 +227,17 @@ cell from its schematic.
      - 0.564
      - 0
      - 794 s
+   * - Whole circuit as designed
+     - CI run of commit 8fbf62c, extracted, Gear with KLU and bypass, step
+       held to 10 ns
+     - 0.0674
+     - 0.813
+     - 0
+     - 816 s
    * - Hold that never tracks (R5)
-     - ``make hold-never-tracks`` on commit e787412 and this target's
-       layout step, extracted, Gear with KLU and bypass
+     - ``make hold-never-tracks`` on commit e787412 with this target's
+       layout step added, extracted, Gear with KLU and bypass, no step
+       limit
      - 0.0195
      - 2.825
      - 0
@@ -243,7 +255,8 @@ run.
 2.2 Run time of the integration options (R15)
 ---------------------------------------------
 
-Each pair ran side by side at tt on one machine, with the extracted core.
+Each pair ran side by side at tt on one machine, with the extracted core,
+before the time step was held to 10 ns.
 
 .. list-table::
    :header-rows: 1
@@ -263,11 +276,14 @@ Each pair ran side by side at tt on one machine, with the extracted core.
      - 0.57
 
 Gear with KLU and bypass counted zero decisions off by more than 10 mV at
-the four corners with the extracted core (CI run of commit e787412), so it
-is the whole-circuit decks' option. The trapezoidal rule is not accepted
-(R20). The whole CI run of commit e787412 took 18 minutes of wall time and
-6960 s of CPU time on an 8-core machine, against 41 minutes and 19245 s for
-the first cut's CI on another machine.
+the four corners with the extracted core (CI runs of commits e787412 and
+8fbf62c), so it is the whole-circuit decks' option. The trapezoidal rule
+is not accepted (R20). Holding the step to 10 ns cost little: the eight
+whole-circuit runs took 799 s to 830 s of CPU time each in the CI run of
+8fbf62c against 778 s to 817 s in that of e787412, on the same machine.
+The whole CI run of 8fbf62c took 18 minutes of wall time and 7054 s of CPU
+time on an 8-core machine, against 41 minutes and 19245 s for the first
+cut's CI on another machine.
 
 2.3 Sine through the whole circuit (R20)
 ----------------------------------------

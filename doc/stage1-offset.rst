@@ -273,12 +273,12 @@ record.
 ``dc_mean_mismatch`` runs ``top_dc`` at tt over signoff's four mismatch
 samples (seeds 1 to 4) in ``signoff/antrate.toml``. The first cut's CI gave
 0.265% to 0.852% FS, on the schematics with the trapezoidal rule. After the
-sizing and the current step, the CI run of commit e787412 (Gear with KLU
-and bypass, extracted ota1 and int1, the other cells from their schematics)
-gave the figures below. The two runs differ in the integration method and
-in the drawn leaves as well as in ota1, so they compare only roughly; the
-seed-by-seed draws differ too, because the extracted leaves hold their
-devices in another order.
+sizing and the current step, the CI run of commit 8fbf62c (Gear with KLU
+and bypass, the time step held to 10 ns, extracted ota1 and int1, the other
+cells from their schematics) gave the figures below. The two runs differ in
+the integration and in the drawn leaves as well as in ota1, so they compare
+only roughly; the seed-by-seed draws differ too, because the extracted
+leaves hold their devices in another order.
 
 .. list-table::
    :header-rows: 1
@@ -289,25 +289,27 @@ devices in another order.
      - ``win_rms_pct`` (% FS)
      - Decisions off by more than 10 mV
    * - 1
-     - 0.392
-     - 0.662
-     - 1 (cmp1)
+     - 0.375
+     - 0.647
+     - 0
    * - 2
-     - 0.338
-     - 0.594
+     - 0.363
+     - 0.606
      - 0
    * - 3
      - 0.003
-     - 0.534
+     - 0.576
      - 0
    * - 4
-     - 0.076
-     - 0.571
-     - 3 (cmp1)
+     - 0.084
+     - 0.441
+     - 2 (cmp1)
 
-In samples 1 and 4 every cmp1 decision agrees with one threshold, which
-lies between +10.5 mV and +12.6 mV in sample 1 and between -23.6 mV and
--15.6 mV in sample 4 (read from the states that the run saved): that is
+The CI run of commit e787412, without the step limit, gave 0.392%, 0.338%,
+0.003% and 0.076%, with one decision off in sample 1 and three in sample 4.
+In both samples every cmp1 decision of that run agrees with one threshold,
+which lies between +10.5 mV and +12.6 mV in sample 1 and between -23.6 mV
+and -15.6 mV in sample 4 (read from the states that the run saved): that is
 cmp1's own offset under mismatch, not a flipped decision.
 
 7. Runs

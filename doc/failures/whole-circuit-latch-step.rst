@@ -11,8 +11,8 @@ extracted ota1 and int1, Gear with KLU and bypass, commit e787412) decoded
 From fs1 cycle 258 on, 30 of the 1024 stage-1 steps fell short of
 b1 (u - v1) by 0.05 FS, always in the direction of the DAC term, that is
 one tenth of the DAC charge lost. The same deck with KLU alone (no bypass)
-showed 7 such cycles between cycles 250 and 330, so bypass is not the
-cause.
+showed 7 such cycles between cycles 250 and 330, and Gear alone 8, so
+neither bypass nor KLU is the cause.
 
 Cause
 -----
@@ -47,5 +47,4 @@ Runs
 ``make sine-run`` on commit e787412 and three copies of its deck, run by
 ngspice outside signoff in ``build/dbg/flip/``: with KLU and bypass to cycle
 262 (full waveforms from cycle 250), with KLU alone and with Gear alone to
-cycle 330. The Gear-alone copy was still running when this note was
-written.
+cycle 330.

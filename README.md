@@ -34,7 +34,7 @@ The signal path, the clock generators and the logic are shown below.
 ## 2. Results
 
 The figures below were printed by the named benches in one `bash .ci/run`
-on a fresh clone with an empty HOME (commit e787412, 2026-12-23; `signoff
+on a fresh clone with an empty HOME (commit 8fbf62c, 2026-12-23; `signoff
 run` of `signoff/antrate.toml` and `signoff/antrate_core.toml`), with
 ngspice 45 and the kit's sky130A models, and with mismatch off unless a row
 says so. The limits are the specification's. "Extracted" means that the
@@ -45,11 +45,12 @@ every cell was simulated from its schematic.
 
 | Row | Limit | Figure | Corners | Bench, netlist |
 |---|---|---|---|---|
-| dc_mean | at most 2% FS | 0.0029% (ff_hot) to 0.0454% (ss_cold) | all four | `top_dc`, extracted |
-| dc_mean_mismatch | at most 2% FS | 0.0029% to 0.392% | tt, 4 samples | `top_dc`, extracted |
-| main_typical | at most 2% FS | 0.564% | tt | `top_dc`, extracted |
-| win_rms_all (project row) | at most 2% FS | 0.494% (ff_hot) to 0.564% (tt); 0.534% to 0.662% over the 4 samples | all four | `top_dc`, extracted |
+| dc_mean | at most 2% FS | 0.0285% (ff_hot) to 0.0701% (ss_cold) | all four | `top_dc`, extracted |
+| dc_mean_mismatch | at most 2% FS | 0.0029% to 0.375% | tt, 4 samples | `top_dc`, extracted |
+| main_typical | at most 2% FS | 0.813% | tt | `top_dc`, extracted |
+| win_rms_all (project row) | at most 2% FS | 0.441% (ff_hot) to 0.813% (tt); 0.441% to 0.647% over the 4 samples | all four | `top_dc`, extracted |
 | decisions (project row) | 0 | 0 | all four | `top_dc`, extracted |
+| stage1_steps (project row) | 0 | 0 (0 in the 4 samples too) | all four | `top_dc`, extracted |
 | settling | at most 1.6 us | 0.571 us (ff_hot) to 1.132 us (ss_cold) | all four | `int1_settle`, extracted |
 | ota1_pm | at least 55 deg | 79.0 deg (ff_hot) to 81.0 deg | all four | `ota1_loop`, extracted |
 | ota1_cm_pm | at least 55 deg | 78.2 deg (ss_cold) to 79.9 deg | all four | `ota1_loop`, extracted |
@@ -72,14 +73,18 @@ summing-node tracks crossed at the seam between the drawn leaves) by LVS of
 `antrate_core`.
 
 The decision count judges each comparator decision against the sign of its
-input at the strobe, with a margin of 10 mV for the comparator's offset. In
-the mismatch samples, which the row does not judge, sample 1 gave one such
-decision and sample 4 gave three. In both, every decision of cmp1 lies on
-the side of one threshold, between +10.5 mV and +12.6 mV in sample 1 and
-between -23.6 mV and -15.6 mV in sample 4 (read from the saved states of
-that run): cmp1's own offset under mismatch, not a flipped decision. The
-comparators' offset under mismatch has no bench of its own yet; it is an
-input of the model.
+input at the strobe, with a margin of 10 mV for the comparator's offset.
+The stage-1 step count judges each fs1 cycle's step of x1 against
+b1 (u - v1), with the same margin; it sees a latch that changes state
+between strobes, which the decision count cannot (see
+`doc/failures/whole-circuit-latch-step.rst`). In the mismatch samples,
+which the decision row does not judge, sample 4 gave two decisions of cmp1
+off by more than 10 mV. In the CI run before the time-step limit (commit
+e787412) sample 4 gave three and sample 1 one, and in both every decision
+of cmp1 lay on the side of one threshold, between +10.5 mV and +12.6 mV in
+sample 1 and between -23.6 mV and -15.6 mV in sample 4: cmp1's own offset
+under mismatch. The comparators' offset under mismatch has no bench of its
+own yet; it is an input of the model.
 
 The rows of the model (SNDR, calibration cycles, stage-2 noise drop, model
 agreement), of the LMS and of the logic's flow are not measured yet and
@@ -90,16 +95,18 @@ code of the model's calibration.
 ### Run time
 
 The whole-circuit decks integrate with Gear, KLU and device bypass
-(`.options method=gear klu bypass=1`). Run side by side at tt on one
-machine with the extracted core, the trapezoidal deck took 918.9 s of CPU
-time and this deck 705.4 s (0.77); Gear alone took 1026 s against 585 s
-for this deck (0.57), on a heavily loaded machine. In the CI run above the
-eight whole-circuit runs took 778 s to 817 s of CPU time each, side by side
-on an 8-core machine, and the whole `bash .ci/run` took 18 minutes of wall
-time and 6960 s of CPU time (user and system), against 41 minutes and
-19245 s for the first cut's CI on another machine with the trapezoidal
-decks. Hosts differ in speed by up to three times, so only the ratios
-measured side by side compare the options.
+(`.options method=gear klu bypass=1`) with the time step held to 10 ns.
+Before the step limit, run side by side at tt on one machine with the
+extracted core, the trapezoidal deck took 918.9 s of CPU time and the Gear,
+KLU and bypass deck 705.4 s (0.77); Gear alone took 1026 s against 585 s
+for it (0.57), on a heavily loaded machine. In the CI run above the eight
+whole-circuit runs took 799 s to 830 s of CPU time each, side by side on an
+8-core machine, against 778 s to 817 s for the same runs without the step
+limit in a CI run of commit e787412 on the same machine. The whole
+`bash .ci/run` took 18 minutes of wall time and 7054 s of CPU time (user
+and system), against 41 minutes and 19245 s for the first cut's CI on
+another machine with the trapezoidal decks. Hosts differ in speed by up to
+three times, so only the ratios measured side by side compare the options.
 
 ### Recorded runs outside CI
 
