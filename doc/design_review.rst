@@ -288,7 +288,52 @@ cut's CI on another machine.
 2.3 Sine through the whole circuit (R20)
 ----------------------------------------
 
-SINE_PLACEHOLDER
+``make sine-run``: a -6 dBFS sine at 750 Hz (3 periods in 1024 fs1
+cycles, after 16 discarded) through the whole circuit at tt, extracted ota1
+and int1, the nominal g code 120 loaded, decoded by the RTL's combiner at
+fs2 with a Hann window over the 2 kHz band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Run
+     - SNDR, code 120 (dB)
+     - Best SNDR (dB)
+     - Best code
+     - v1 alone (dB)
+     - Decisions off
+     - Stage-1 steps off
+   * - Commit e787412, no step limit
+     - 42.01
+     - 42.06
+     - 75
+     - 41.73
+     - 1 and 25
+     - 30
+   * - Commit 8fbf62c, step held to 10 ns
+     - 62.64
+     - 64.85
+     - 118
+     - 44.58
+     - 0 and 0
+     - 0
+   * - Ideal stages, ``python3 -m benches.sine_run --ideal``
+     - 80.03
+     - 82.25
+     - 123
+     -
+     -
+     -
+
+The first run lost part of a DAC step in 30 cycles to latches that changed
+state between strobes (``doc/failures/whole-circuit-latch-step.rst``); with
+the step held to 10 ns no decision and no stage-1 step was off by more than
+10 mV. The circuit still decodes 17 dB under the ideal stages at the same
+tone. That run has no noise source, so the gap comes from the stages' own
+errors (finite gain, settling, charge injection, the hold and the
+references); finding which is the work of the model and its block benches.
+The second run took 5339 s of CPU time and 5604 s of wall time.
 
 2.4 Other records
 -----------------

@@ -39,7 +39,10 @@ that hold a comparator already ran with limits of 20 ns or less. ``top_dc``
 prints ``stage1_step_misses``, the fs1 cycles whose stage-1 step is off its
 equation by more than 10 mV of x1, which is the project row
 ``stage1_steps`` of zero at every corner, and the sine run prints the same
-count.
+count. With the limit, the sine run of commit 8fbf62c counted no decision
+and no stage-1 step off by more than 10 mV and decoded 62.6 dB (64.9 dB at
+the best code), and its CPU time rose from 4684 s to 5339 s; the eight CI
+runs of ``top_dc`` rose by about 3%.
 
 Runs
 ----

@@ -120,8 +120,13 @@ These are run by make targets and recorded in `doc/`:
   `doc/crossings.rst`.
 - `make run-time`: Gear alone against Gear with KLU and bypass, side by
   side.
-- `make hold-never-tracks` and `make sine-run`: in the design review's
-  recorded runs (`doc/design_review.rst`, section 2).
+- `make sine-run`: a -6 dBFS sine through the whole circuit at tt
+  (extracted ota1 and int1, commit 8fbf62c), 1024 fs1 cycles, decoded by
+  the RTL's combiner: 62.6 dB with the nominal code 120 and 64.9 dB with
+  the best code, 118, against 80.0 dB and 82.3 dB (code 123) for ideal
+  stages at the same tone; no decision and no stage-1 step off by more than
+  10 mV. In the design review's recorded runs (`doc/design_review.rst`,
+  section 2), with `make hold-never-tracks`.
 
 The drawn core, made by `make layout-plot` from the GDS:
 
