@@ -41,20 +41,27 @@ vinns inns 0 sin({VCM_VOLTS} {-half} {frequency})
 rinn inns inn 1k"""
 
 
+def tone():
+    """Cycles, total cycles, amplitude, frequency and g code of the run."""
+    cycles = int(os.environ.get("SINE_CYCLES", "1024"))
+    amplitude = 10 ** (float(os.environ.get("SINE_DBFS", "-6")) / 20)
+    code = int(os.environ.get("SINE_CODE", design.nominal_code()))
+    return cycles, decode.DISCARD_CYCLES + cycles, amplitude, BIN / (cycles * T1), code
+
+
+def sampled_input(amplitude, frequency, total):
+    """The input, in FS, that each fs1 cycle samples at the end of its P1."""
+    return amplitude * np.sin(2 * np.pi * frequency * (np.arange(total) + 0.5) * T1)
+
+
 def main():
     header = top_dc.environment("SIGNOFF_HEADER")
     netlist = top_dc.environment("SIGNOFF_NETLIST")
     workdir = pathlib.Path(top_dc.environment("SIGNOFF_DIR"))
     vdd = float(top_dc.environment("SIGNOFF_VDD"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    cycles = int(os.environ.get("SINE_CYCLES", "1024"))
-    dbfs = float(os.environ.get("SINE_DBFS", "-6"))
     options = os.environ.get("SINE_OPTIONS", OPTIONS)
-    total = decode.DISCARD_CYCLES + cycles
-    amplitude = 10 ** (dbfs / 20)
-    frequency = BIN / (cycles * T1)
-
-    code = int(os.environ.get("SINE_CODE", design.nominal_code()))
+    cycles, total, amplitude, frequency, code = tone()
     logic = top_dc.compile_logic(workdir)
     words_file = workdir / "words.txt"
     deck_file = workdir / "sine_run.sp"
@@ -86,10 +93,9 @@ def main():
              x1=x1, x2=x2, held=held, code=code, amplitude=amplitude,
              frequency=frequency, cycles=cycles)
 
-    # the input that each fs1 cycle samples, at the end of its P1
-    sampled = amplitude * np.sin(2 * np.pi * frequency * (np.arange(total) + 0.5) * T1)
     report = spectrum.sine_report(bits[:, 0], bits[:, 1], words, code, x1, x2,
-                                  cycles, BIN, u=sampled, b1=design.ratios()["b1"])
+                                  cycles, BIN, sampled_input(amplitude, frequency, total),
+                                  design.ratios()["b1"])
     for name, value in report.items():
         print(f"{name} = {value}")
     print(f"sim_wall_s = {time.monotonic() - wall:.1f}")
@@ -98,15 +104,8 @@ def main():
 
 def ideal_main():
     """The same tone through the ideal stages of model/ideal.py, no circuit."""
-    cycles = int(os.environ.get("SINE_CYCLES", "1024"))
-    dbfs = float(os.environ.get("SINE_DBFS", "-6"))
-    code = int(os.environ.get("SINE_CODE", design.nominal_code()))
-    total = decode.DISCARD_CYCLES + cycles
-    amplitude = 10 ** (dbfs / 20)
-    frames = np.arange(total)
-    # stage 1 samples its input at the end of each frame's P1
-    u = amplitude * np.sin(2 * np.pi * BIN * frames / cycles)
-    v1, v2 = ideal.simulate(u, total)
+    _, total, amplitude, frequency, code = tone()
+    v1, v2 = ideal.simulate(sampled_input(amplitude, frequency, total), total)
     discard = decode.DISCARD_CYCLES * ideal.N_RATE
     y = combiner.combine(v1, v2, code)[discard:] / 128.0
     best, best_value = spectrum.best_code(v1, v2, BIN, discard)

@@ -319,9 +319,9 @@ fs2 with a Hann window over the 2 kHz band.
      - 0 and 0
      - 0
    * - Ideal stages, ``python3 -m benches.sine_run --ideal``
-     - 80.03
-     - 82.25
-     - 123
+     - 79.02
+     - 81.99
+     - 124
      -
      -
      -

@@ -82,7 +82,7 @@ def best_code(v1, v2, signal_bin, discard_ticks):
     return best
 
 
-def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin, u=None, b1=0.5):
+def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin, u, b1):
     ticks = N_RATE * cycles
     discard = len(v1) - ticks
     frames = np.arange(discard // N_RATE, len(v1) // N_RATE) * N_RATE
@@ -91,9 +91,8 @@ def sine_report(v1, v2, words, code, x1, x2, cycles, signal_bin, u=None, b1=0.5)
     return {
         "cmp1_wrong": wrong_decisions(np.asarray(x1)[frames], np.asarray(v1)[frames]),
         "cmp2_wrong": wrong_decisions(np.asarray(x2)[discard:], np.asarray(v2)[discard:]),
-        **({} if u is None else {"stage1_step_misses": step_misses(
-            np.asarray(x1)[frames], np.asarray(v1)[frames],
-            np.asarray(u)[frames // N_RATE], b1)}),
+        "stage1_step_misses": step_misses(np.asarray(x1)[frames], np.asarray(v1)[frames],
+                                          np.asarray(u)[frames // N_RATE], b1),
         "sndr_db": round(sndr_db(y_logic, signal_bin), 2),
         "sndr_best_db": round(best_value, 2),
         "best_code": best,

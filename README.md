@@ -123,7 +123,7 @@ These are run by make targets and recorded in `doc/`:
 - `make sine-run`: a -6 dBFS sine through the whole circuit at tt
   (extracted ota1 and int1, commit 8fbf62c), 1024 fs1 cycles, decoded by
   the RTL's combiner: 62.6 dB with the nominal code 120 and 64.9 dB with
-  the best code, 118, against 80.0 dB and 82.3 dB (code 123) for ideal
+  the best code, 118, against 79.0 dB and 82.0 dB (code 124) for ideal
   stages at the same tone; no decision and no stage-1 step off by more than
   10 mV. In the design review's recorded runs (`doc/design_review.rst`,
   section 2), with `make hold-never-tracks`.
