@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp $(SIGNOFF)
 
 .PHONY: setup main test pytest signoff layout layout-plot hold-never-tracks \
-        sine-run run-time offset-record crossings clean
+        sine-run model-vs-sine run-time offset-record crossings flow plots clean
 
 # ------------------------------------------------------------ set-up
 # ngspice and Icarus come from Debian where the machine lacks them; signoff
@@ -65,6 +65,11 @@ hold-never-tracks: setup
 sine-run: setup layout
 	SINE_CYCLES=1024 SINE_DBFS=-6 $(SIGNOFF) sim benches/records.toml sine_run --corner tt --samples 0
 
+# The model with the typical corner's block benches on the input of the
+# recorded sine run, beside the transistors' figures.
+model-vs-sine: setup layout
+	$(PYTHON_EXE) -m benches.model_vs_sine
+
 # The whole-circuit deck with Gear alone and with KLU and bypass, side by
 # side, for the ratio of their CPU times.
 run-time: setup layout
@@ -80,6 +85,17 @@ offset-record: setup layout
 # passive ranges.
 crossings: setup
 	$(SIGNOFF) run benches/crossings.toml -j 3 --out build/crossings
+
+# ------------------------------------------------------------ logic flow
+# The logic through the stock OpenROAD flow on sky130hd, with its slack at
+# the slow and fast corners.
+flow:
+	$(SIGNOFF) sim signoff/antrate.toml flow --corner tt --samples 0
+
+# ------------------------------------------------------------ datasheet
+# The datasheet's curves from the run folders that `make test` leaves.
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -33,13 +33,15 @@ rclk1 clk1s clk1 100
 vclk2 clk2s 0 pulse(0 {vdd} 0 2n 2n {t2/2-2n} {t2})
 rclk2 clk2s clk2 100
 
-* calibration off, bitstreams into logic inputs
+* calibration and dither off, bitstreams into logic inputs
 vcal cals 0 0
 rcal cals cal 100
+vdith diths 0 0
+rdith diths dith 100
 cv1 v1 0 5f
 cv2 v2 0 5f
 
-xafe inp inn vcm vrefp vrefn clk1 clk2 cal v1 v2 vdda 0 antrate_afe
+xafe inp inn vcm vrefp vrefn clk1 clk2 cal dith v1 v2 vdda 0 antrate_afe
 
 .save i(vdda) v(xafe.xcmp1.outp) v(xafe.xcmp1.outn) v(xafe.xcmp2.outp) v(xafe.xcmp2.outn)
 .tran 10n {28*t1} 0 20n

@@ -90,6 +90,8 @@ let step_v = step
 echo "step_v = $&step_v"
 echo "x1_before_v = $&x1_start"
 echo "settle_us = $&settle_us"
+* the waveform of the step, for the datasheet's plot
+wrdata int1_settle_wave.txt x1
 
 * ------------------------------------------------ ota1 supply current
 meas tran iota avg i(VDDO) from=$&tstart to=$&tend

@@ -15,6 +15,7 @@ module rtl_reset;
     logic [7:0]  g;
     logic        cal;
     logic        cal_done;
+    logic        dith;
 
     int unknown = 0;
     int seed = 7;
@@ -24,17 +25,35 @@ module rtl_reset;
     always #488.28125 clk2 = ~clk2;
 
     function automatic int count_unknown();
-        logic [21:0] outputs;
+        logic [22:0] outputs;
         int count = 0;
-        outputs = {y, g, cal, cal_done};
-        for (int i = 0; i < 22; i++)
+        outputs = {y, g, cal, cal_done, dith};
+        for (int i = 0; i < 23; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    // calibration state, one flag a register
+    function automatic int count_unknown_state();
+        int count = 0;
+        count += $isunknown(dut.tick);
+        count += $isunknown(dut.windows);
+        count += $isunknown(dut.lfsr);
+        count += $isunknown(dut.accumulator);
+        for (int s = 0; s < 3; s++) begin
+            count += $isunknown(dut.y_int[s]);
+            count += $isunknown(dut.d_int[s]);
+        end
+        for (int s = 0; s < 4; s++) begin
+            count += $isunknown(dut.y_comb[s]);
+            count += $isunknown(dut.d_comb[s]);
+        end
         return count;
     endfunction
 
     initial begin
         // inputs unknown while reset is held, defined at its release
-        #3000 unknown += count_unknown();
+        #3000 unknown += count_unknown() + count_unknown_state();
         {v1, v2, g_load, g_load_en} = {1'b1, 1'b0, 8'd99, 1'b1};
         #700 rst_n = 1'b1;
         repeat (2) @(posedge clk2);
@@ -51,7 +70,15 @@ module rtl_reset;
         #100 unknown += count_unknown();
         #2000 rst_n = 1'b1;
         repeat (12) @(posedge clk2);
-        unknown += count_unknown();
+        unknown += count_unknown() + count_unknown_state();
+
+        // random bitstreams through the wait, the filter and the first updates
+        repeat (700) begin
+            @(posedge clk2);
+            {v1, v2} = 2'($urandom(seed));
+            unknown += count_unknown();
+        end
+        unknown += count_unknown_state();
 
         $display("unknown_bits = %0d", unknown);
         $display("cal_after_second_release = %0d", cal);

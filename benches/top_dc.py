@@ -4,12 +4,15 @@
 """Run antrate_afe with the logic in d_cosim at 0.3 FS and decode its word.
 
 Started by signoff from the project's root with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set. Prints
-err_pct, win_rms_pct and the g code that the logic loaded.
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_VDDD
+set. The model's block benches run first, and the logic loads the g code of
+the model's calibration. Prints err_pct, win_rms_pct, agree_pct (the
+model's decoded mean of the same input against the circuit's) and the code.
 """
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -17,7 +20,7 @@ import time
 
 import numpy as np
 
-from model import combiner, decode, design, spectrum
+from model import blocks, combiner, decode, design, modulator, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -77,13 +80,13 @@ def deck(header, cells, logic, words_file, vdd, vddd, code, cycles=CYCLES,
                        + ["dv2", "dv1", "drst", "dclk"])
     out_y = [f"y{i}" for i in range(11, -1, -1)]
     out_g = [f"q{i}" for i in range(7, -1, -1)]
-    outs = ["cd", "cl"] + out_g + out_y
+    outs = ["dt", "cd", "cl"] + out_g + out_y
     analog_outs = ["a" + name for name in outs]
     load_levels = "\n".join(
         f"vgl{i} gls{i} 0 {vddd if (code >> i) & 1 else 0}" for i in range(8))
     load_nodes = " ".join(f"gls{i}" for i in range(7, -1, -1))
     load_digital = " ".join(f"gl{i}" for i in range(7, -1, -1))
-    saved = " ".join(f"v({name})" for name in analog_outs[2:] + ["acl", "v1", "v2"]
+    saved = " ".join(f"v({name})" for name in analog_outs[3:] + ["acl", "v1", "v2"]
                      + list(probes))
     tstop = cycles * T1 + T2
     return f"""* antrate whole circuit at a DC input
@@ -111,7 +114,7 @@ rclk1 clk1s clk1 100
 vclk2 clk2s 0 pulse(0 {vdd} 0 2n 2n {T2 / 2 - 2e-9} {T2})
 rclk2 clk2s clk2 100
 
-xafe inp inn vcm vrefp vrefn clk1 clk2 cal v1 v2 vdda vssa antrate_afe
+xafe inp inn vcm vrefp vrefn clk1 clk2 cal dith v1 v2 vdda vssa antrate_afe
 
 * logic in Icarus, g loaded at the release of reset
 vrst rsts 0 pwl(0 0 {T2} 0 {T2 + 2e-9} {vddd})
@@ -123,8 +126,10 @@ alogic [{bits_in}] [{" ".join(outs)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{logic}"]
 aout [{" ".join(outs)}] [{" ".join(analog_outs)}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
-* CAL drives the input short of stage 1 through a logic-level edge
+* CAL drives the input short of stage 1 and DITH the dither cell through
+* logic-level edges
 rcal acl cal 100
+rdith adt dith 100
 
 .save {saved}
 {options}
@@ -181,6 +186,15 @@ def write_diagnostics(path, words, bitstreams, code):
     path.write_text("\n".join(lines) + "\n")
 
 
+def corner_header(text):
+    """The header with mismatch switched off, for the model's calibration."""
+    switched, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+",
+                              ".param MC_MM_SWITCH=0", text)
+    if count != 1:
+        raise SystemExit("top_dc: the header sets MC_MM_SWITCH other than once")
+    return switched
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -188,9 +202,17 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
 
-    code = design.nominal_code()
-    print("g code from the design's capacitor ratios and hold droop, "
-          "not yet from the model's calibration")
+    temp = float(environment("SIGNOFF_TEMP"))
+
+    # The model calibrates g with corner devices, also in a mismatch sample,
+    # because a seed draws another chip in the block benches' decks.
+    try:
+        params, _ = blocks.measure(corner_header(pathlib.Path(header).read_text()),
+                                   netlist, workdir / "blocks", vdd=vdd, temp=temp)
+    except (blocks.BenchError, OSError) as error:
+        raise SystemExit(f"top_dc: {error}")
+    code, cal_cycles = modulator.calibrated_code(params)
+    model_mean = modulator.decoded_mean(params, code, U_INPUT)
 
     logic = compile_logic(workdir)
     words_file = workdir / "words.txt"
@@ -234,6 +256,9 @@ def main():
     print(f"cmp2_wrong = {cmp2_wrong}")
     print(f"wrong_decisions = {cmp1_wrong + cmp2_wrong}")
     print(f"stage1_step_misses = {step_misses}")
+    print(f"model_mean_fs = {model_mean:.6f}")
+    print(f"agree_pct = {100.0 * abs(model_mean - result_figures['mean']):.4f}")
+    print(f"model_cal_cycles = {cal_cycles}")
     print(f"g_code = {g_read}")
     print(f"g_value = {combiner.g_of_code(g_read):.5f}")
     print(f"cal_asserted = {cal_high}")

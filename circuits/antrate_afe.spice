@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * antrate_afe.spice : analog top of the modulator
 * ----------------------------------------------------------------------------
-.subckt antrate_afe INP INN VCM VREFP VREFN CLK1 CLK2 CAL V1 V2 VDDA VSSA
+.subckt antrate_afe INP INN VCM VREFP VREFN CLK1 CLK2 CAL DITH V1 V2 VDDA VSSA
 
 * bias
 xbias IB1 IB2 VCMI VDDA VSSA antrate_bias
@@ -14,8 +14,10 @@ xclk2 CLK2 P12 P12B P22 P22B P12E P12EB P22E P22EB VDDA VSSA antrate_clkgen
 xota1 SUM1P SUM1N X1P X1N CMC1 CMREF1 IB1 VDDA VSSA antrate_ota1
 xint1 INP INN VREFP VREFN VCM VCMI CAL SUM1P SUM1N X1P X1N CMC1 CMREF1 V1 D1B
 + P11 P11B P21 P21B P11E P11EB P21E P21EB VDDA VSSA antrate_int1
-* The dither pair sits on VCM with both inputs, which adds no offset.
-xcmp1 X1P X1N VCM VCM P11 V1 D1B VDDA VSSA antrate_cmp
+* The dither pair follows DITH between the references while CAL is high and
+* sits on VCM with both inputs otherwise, which adds no offset.
+xdith DITH CAL VREFP VREFN VCM DITHP DITHN VDDA VSSA antrate_dither
+xcmp1 X1P X1N DITHP DITHN P11 V1 D1B VDDA VSSA antrate_cmp
 
 * hold, tracking while P1 of stage 1 and P2 of stage 2 are both high
 xhold X1P X1N HP HN P11 P11B P22 P22B VDDA VSSA antrate_hold

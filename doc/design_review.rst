@@ -31,32 +31,39 @@ listed in ``signoff/pending``).
      - High
      - CAL is asserted only when G_LOAD_EN is low at the release; a loaded
        code is used at once and CAL_DONE rises.
-     - ``tests/test_rtl.py`` both release paths, ``rtl_reset``, and
-       ``top_dc`` prints ``cal_asserted`` (now); LMS bench (later).
+     - ``tests/test_rtl.py`` both release paths, ``rtl_reset``, ``top_dc``
+       prints ``cal_asserted``, and the ``lms`` bench's load case (now).
    * - R2
      - A dither of a quarter step never breaks the zero-input limit cycle,
        so the LMS walks g to the floor (61 dB).
      - High
      - Dither of 0.3 V differential at cmp1's input, 0.22 V to 0.38 V at
        every corner.
-     - ``benches/cmp_check.sp`` prints the dither step (now, outside CI);
-       LMS and model calibration cases from x1 = +-0.2 V (later).
+     - Project rows ``dither_step_pos`` and ``dither_step_neg`` from
+       ``dither_run`` (cmp1 through ``antrate_dither``) at every corner; the
+       ``lms`` bench's cases from x1 = +-0.2 V at zero input; the planted
+       fault ``dither_pair_length``, which leaves no step, ends the model's
+       calibration at code 0 and is caught by ``sndr_peak`` (now).
    * - R3
      - Dither left on during conversion overranges both stages; a single
        dither pin tied off gives cmp2 a fixed offset.
      - High
      - Dither only while CAL is asserted; differential dither pair whose
        inputs share one net when off; Cs2/Cd2 = 0.9.
-     - ``antrate_afe`` ties both dither inputs to VCM and
-       ``benches/cmp_check.sp`` prints the offset with the pair off (now);
-       swing limits in the model (later).
+     - ``antrate_dither`` puts both dither inputs on VCM outside CAL, and
+       ``dither_run`` prints the threshold with the pair off; the model
+       clips each state at its amplifier's measured swing (now).
    * - R4
      - Any stage-1 offset fixes the sign of the filtered output, so a
        sign-sign LMS ends up to 25% off.
      - High
-     - Decimate both signals with sinc2, take first differences, then
-       signs.
-     - LMS bench cases with 2 mV of offset (later).
+     - Decimate both signals with sinc2 or sharper, take first
+       differences, then signs. The logic uses sinc3, because the zero of
+       the sign product moved with the decimation phase under sinc2
+       (``doc/failures/lms-sinc2-phase-bias.rst``).
+     - ``lms`` bench cases at zero and at +-6.22 mV (three sigma) of
+       stage-1 offset, from both signs of mismatch; the model takes the
+       stage-1 offset from its stage-1 block bench (now).
    * - R5
      - No transistor figure sees stage 2, the hold or the combiner, because
        the 128-cycle mean is set by v1 alone.
@@ -70,23 +77,24 @@ listed in ``signoff/pending``).
        feedback factor nears one and the margin falls to 21 to 47 degrees.
      - High
      - Loop benches measure every load state and print the worst.
-     - ``ota1_loop`` and ``ota2_loop`` (now, schematic; the extracted
-       core later).
+     - ``ota1_loop`` and ``ota2_loop`` (now, ota1 with the extracted core,
+       ota2 from its schematic).
    * - R7
      - ota1 at 5 uS cannot slew the largest step in time, and an input pair
        at 0.9 V has no tail headroom at ss_cold.
      - High
      - ota1 tail at least 2 uA, ota2 at least 1 uA, summing nodes at VCMI
        from the bias cell.
-     - ``int1_settle`` at u = -0.9 with v1 = +1 (now, schematic; the
-       extracted core later).
+     - ``int1_settle`` at u = -0.9 with v1 = +1 and ``core_settle`` (now,
+       extracted core).
    * - R8
      - The stage-2 noise line and g were wrong (g near 2.7, not 2), and an
        8-bit code from zero could not reach it.
      - Medium
      - g = GMIN + code/128 with the nominal mid-range.
-     - ``tests/test_rtl.py`` and ``tests/test_decode.py`` use the code map
-       (now); ``model_ideal`` (later).
+     - ``tests/test_rtl.py`` and ``tests/test_decode.py`` use the code map;
+       the model's calibration ends at code 119 to 121 at every corner and
+       sample, mid-range (now).
    * - R9
      - CI time closes only at the stated per-run caps.
      - Medium
@@ -118,14 +126,17 @@ listed in ``signoff/pending``).
        three sigma fell under 1% FS (8 mV).
      - ``benches/offset1.sp`` over 30 samples (``make offset-record``),
        recorded before and after in ``doc/stage1-offset.rst``, then
-       ``dc_mean_mismatch`` (now); LMS cases at three sigma (later).
+       ``dc_mean_mismatch``; ``lms`` cases at three sigma (now).
    * - R13
      - From the operating point the summing nodes float near 0 V, and the
        common modes recover only after about 17 fs1 cycles.
      - Medium
      - The CAL sequence waits 64 fs1 cycles before the LMS samples.
-     - The LMS bench, the model's calibration and the reset test (later,
-       with the calibration logic).
+     - The ``lms`` bench's bitstreams and the model's calibration start
+       from the power-up state (the R2 cases from x1 = +-0.2 V, the model
+       from x1 at its swing), the logic waits 256 ticks before its first
+       sample, and ``rtl_reset`` covers every register of the sequence
+       (now).
    * - R14
      - No CI figure sees the clock generators' non-overlap.
      - Medium
@@ -163,13 +174,17 @@ listed in ``signoff/pending``).
      - Medium
      - The model's mismatch samples are its own draws, and block benches
        hold every instance a sample needs in one deck.
-     - The model's block benches (later, with the model).
+     - The model's block benches hold cmp1 and cmp2 in one deck and print
+       both offsets (``sndr_mismatch`` over 8 samples); ``top_dc`` takes
+       the model's calibration with mismatch switched off in every sample
+       (now).
    * - R19
      - A short LMS decimation leaves g biased by about 0.7 / M^2.
      - Medium
      - The LMS decimates over at least 16 fs1 cycles.
-     - The LMS bench against the model's in-band optimum (later, with the
-       calibration logic).
+     - The ``lms`` bench holds the logic's code to the bit-true Python
+       LMS and to within 3 codes of the best code of a -6 dBFS sine
+       through the same stages, in every case (now).
    * - R20
      - The trapezoidal rule flips resolved comparator decisions, and a
        sine through the whole circuit decoded 25 dB to 35 dB.

@@ -17,13 +17,23 @@ N_RATE = 4
 
 
 def simulate(u, frames, b1=0.5, cs2_over_cd2=0.9, r=0.9, cd2_over_ci2=0.5,
-             x1_start=0.0, x2_start=0.0, stage2=1.0):
+             x1_start=0.0, x2_start=0.0, stage2=1.0, offset=0.0, dither=None,
+             dither_step=0.0):
     """Return (v1, v2) as +-1 arrays of 4 * frames fs2 ticks.
 
     u is in units of full scale, a number or one value a frame. stage2 scales
     what stage 2 reads, so 0 gives a dead stage and -1 an inverted one.
+    offset is stage 1's input-referred offset in FS. dither holds one +-1 a
+    frame, and cmp1 then decides on x1 + dither_step * dither(n), which puts
+    its threshold at -+dither_step.
     """
     u = np.broadcast_to(np.asarray(u, dtype=float), (frames,))
+    if dither is None:
+        shift = np.zeros(frames)
+    else:
+        shift = dither_step * np.asarray(dither, dtype=float)[:frames]
+        if len(shift) != frames:
+            raise ValueError(f"dither holds {len(shift)} values for {frames} frames")
     ticks = N_RATE * frames
     v1 = np.empty(ticks)
     v2 = np.empty(ticks)
@@ -36,7 +46,7 @@ def simulate(u, frames, b1=0.5, cs2_over_cd2=0.9, r=0.9, cd2_over_ci2=0.5,
     read_pending = []
 
     for n in range(frames):
-        decision1 = 1.0 if x1 >= 0 else -1.0
+        decision1 = 1.0 if x1 + shift[n] >= 0 else -1.0
         held = x1
         for j in range(N_RATE):
             k = N_RATE * n + j
@@ -54,7 +64,7 @@ def simulate(u, frames, b1=0.5, cs2_over_cd2=0.9, r=0.9, cd2_over_ci2=0.5,
             sample = stage2 * cs2_over_cd2 * gain * source
             x2 = x2 + cd2_over_ci2 * (sample - decision2)
         read_pending.append(held)
-        x1 = x1 + b1 * (u[n] - decision1)
+        x1 = x1 + b1 * (u[n] + offset - decision1)
     return v1, v2
 
 

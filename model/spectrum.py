@@ -25,6 +25,8 @@ def sndr_db(y, signal_bin, band_hz=BAND_HZ, rate=FS2):
     less the DC bins and the tone's main lobe, then scaled to the whole band.
     """
     y = np.asarray(y, dtype=float)
+    if y.ndim != 1:
+        raise SpectrumError(f"one record of samples is needed, got shape {y.shape}")
     length = len(y)
     if length < 64 or not np.all(np.isfinite(y)):
         raise SpectrumError("a record of 64 or more finite samples is needed")

@@ -4,10 +4,10 @@
 `timescale 1ns / 1ps
 
 // in  = {g_load_en, g_load[7:0], v2, v1, rst_n, clk2}
-// out = {cal_done, cal, g[7:0], y[11:0]}
+// out = {dith, cal_done, cal, g[7:0], y[11:0]}
 module antrate_dig_cosim (
     input  logic [12:0] in_bits,
-    output logic [21:0] out_bits
+    output logic [22:0] out_bits
 );
 
     antrate_dig dig (
@@ -20,7 +20,8 @@ module antrate_dig_cosim (
         .y         (out_bits[11:0]),
         .g         (out_bits[19:12]),
         .cal       (out_bits[20]),
-        .cal_done  (out_bits[21])
+        .cal_done  (out_bits[21]),
+        .dith      (out_bits[22])
     );
 
 endmodule

@@ -17,6 +17,7 @@ module combiner_tb;
     logic [7:0]  g;
     logic        cal;
     logic        cal_done;
+    logic        dith;
 
     logic [1:0]  stream [MAX_TICKS];
     int          ticks;

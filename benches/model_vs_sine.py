@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# model_vs_sine.py : the model against the recorded transistor sine run
+# ----------------------------------------------------------------------------
+"""Run the model on the input of the recorded sine run and compare SNDRs.
+
+The block benches run with the recorded run's own header and netlist (tt,
+ota1 and int1 extracted), in build/model_vs_sine. The model runs without
+noise, as the transient had none. A third column runs the model with the
+stage-1 update that a least-squares fit finds in the recorded x1, which
+tells a stage-1 effect from a stage-2 one, and a fourth adds what that fit
+leaves over, cycle by cycle. The stage-1 bench runs once more with the
+recorded run's integration options.
+"""
+
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+
+from benches import sine_run
+from model import blocks, combiner, decode, spectrum
+from model.modulator import simulate
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RECORD = ROOT / "build/signoff/records.sim.sine_run/spec/sine_run/tt"
+WORKDIR = ROOT / "build/model_vs_sine"
+
+
+def figures(v1, v2, code, discard):
+    y = combiner.combine(v1, v2, code)[discard:] / 128.0
+    best, best_value = spectrum.best_code(v1, v2, sine_run.BIN, discard)
+    return {
+        "sndr_db": spectrum.sndr_db(y, sine_run.BIN),
+        "sndr_best_db": best_value,
+        "best_code": best,
+        "sndr_v1_db": spectrum.sndr_db(np.asarray(v1[discard:], dtype=float), sine_run.BIN),
+    }
+
+
+def stage1_fit(x1, v1, u, first):
+    """x1(n+1) = a x1(n) + b u(n) - c v1(n) + k over the recorded cycles."""
+    state, following = x1[first:-1], x1[first + 1:]
+    matrix = np.column_stack([state, u[first:-1], -v1[first:-1], np.ones(len(state))])
+    (a, b, c, k), *_ = np.linalg.lstsq(matrix, following, rcond=None)
+    return a, b, c, k
+
+
+def main():
+    record_file = RECORD / "sine_run.npz"
+    for needed in (record_file, RECORD / "header.spice", RECORD / "cells.spice"):
+        if not needed.exists():
+            raise SystemExit(f"model_vs_sine: {needed} is missing; run make sine-run first")
+    record = np.load(record_file)
+    cycles = int(record["cycles"])
+    code = int(record["code"])
+    total = decode.DISCARD_CYCLES + cycles
+    discard = decode.DISCARD_CYCLES * 4
+    u = sine_run.sampled_input(float(record["amplitude"]), float(record["frequency"]), total)
+
+    try:
+        params, bench = blocks.measure((RECORD / "header.spice").read_text(),
+                                       RECORD / "cells.spice", WORKDIR)
+    except blocks.BenchError as error:
+        raise SystemExit(f"model_vs_sine: {error}")
+    params.noise1_fs = 0.0
+    params.noise2_fs = 0.0
+    params.x1_start_fs = 0.0
+    params.x2_start_fs = 0.0
+
+    # the recorded run's own stage-1 update, in place of the benches' one
+    a, b, c, k = stage1_fit(record["x1"][::4], record["v1"][::4].astype(float), u,
+                            decode.DISCARD_CYCLES)
+    fitted = dataclasses.replace(params)
+    fitted.stage1_pole = a
+    fitted.ota1_error = ()
+    fitted.settle1_input = 1.0 - b / fitted.b1
+    fitted.settle1_dac = 1.0 - c / fitted.b1
+    fitted.stage1_offset_fs = k / b
+
+    x1 = record["x1"][::4]
+    v1 = record["v1"][::4].astype(float)
+    residual = np.zeros(total)
+    residual[:-1] = x1[1:] - (a * x1[:-1] + b * u[:-1] - c * v1[:-1] + k)
+    residual[:decode.DISCARD_CYCLES] = 0.0
+
+    options = sine_run.OPTIONS.replace(".options", "").strip()
+    includes = {"HEADER": (WORKDIR / "model_header.spice").resolve(),
+                "NETLIST": (RECORD / "cells.spice").resolve()}
+    recorded_options = blocks.stage1(WORKDIR, includes, 1.8, options=options,
+                                     name="stage1_recorded_options")
+
+    columns = {
+        "transistors": figures(record["v1"], record["v2"], code, discard),
+        "model": figures(*simulate(u, total, params), code, discard),
+        "model_recorded_stage1": figures(*simulate(u, total, fitted), code, discard),
+        "model_recorded_residual": figures(*simulate(u, total, fitted, stage1_error=residual),
+                                           code, discard),
+    }
+    print(f"code = {code}")
+    print(f"recorded_stage1_a = {a:.5f}")
+    print(f"recorded_stage1_b = {b:.5f}")
+    print(f"recorded_stage1_c = {c:.5f}")
+    print(f"recorded_stage1_k_fs = {k:.3e}")
+    print(f"bench_stage1_a = {bench['stage1_fit_a']:.5f}")
+    print(f"bench_stage1_b = {bench['stage1_fit_b']:.5f}")
+    print(f"bench_stage1_c = {bench['stage1_fit_c']:.5f}")
+    print(f"bench_stage1_k_fs = {bench['stage1_fit_k_fs']:.3e}")
+    print(f"recorded_options = {options}")
+    for key in ("a", "b", "c", "k_fs", "rms_fs"):
+        print(f"bench_stage1_{key}_recorded_options = {recorded_options['stage1_fit_' + key]:.5g}")
+    print(f"bench_stage1_rms_fs = {bench['stage1_fit_rms_fs']:.3e}")
+    print(f"recorded_stage1_rms_fs = {np.sqrt(np.mean(residual[decode.DISCARD_CYCLES:-1] ** 2)):.3e}")
+    print(f"{'':24s}{'sndr_db':>10s}{'best_db':>10s}{'best':>6s}{'v1_db':>10s}")
+    for name, values in columns.items():
+        print(f"{name:24s}{values['sndr_db']:10.2f}{values['sndr_best_db']:10.2f}"
+              f"{values['best_code']:6d}{values['sndr_v1_db']:10.2f}")
+    gap = columns["model"]["sndr_db"] - columns["transistors"]["sndr_db"]
+    print(f"gap_db = {gap:.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

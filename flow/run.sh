@@ -1,0 +1,108 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# run.sh : antrate_dig through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=$root/build/flow
+design=antrate_dig
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
+logs=$work/logs/sky130hd/$design/base
+lib_dir=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+fail() {
+    echo "flow: $*" >&2
+    exit 1
+}
+
+for tool in make openroad yosys; do
+    command -v "$tool" >/dev/null || fail "$tool is not on the PATH"
+done
+
+# ------------------------------------------------------------ stock flow
+# Old results are removed first, so that a failed step can never leave an
+# earlier run's figures behind. TMPDIR is short because abc hangs on a long
+# one.
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+mkdir -p "$work"
+export TMPDIR=/tmp
+start=$(date +%s)
+
+if ! make -C "$FLOW_HOME" \
+        DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" \
+        NUM_CORES=2 \
+        OPENROAD_EXE="$(command -v openroad)" \
+        YOSYS_EXE="$(command -v yosys)" \
+        finish > "$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" | sed 's/^/  | /' >&2
+    fail "the stock flow stopped, see build/flow/flow.log"
+fi
+
+# ------------------------------------------------------------ routing DRC
+# The router leaves an empty report when it ends clean, so its own metric
+# must agree with the report's count.
+[[ -f $reports/5_route_drc.rpt ]] || fail "no routing DRC report"
+[[ -f $logs/5_2_route.json ]]     || fail "no routing metrics"
+drc_report=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
+drc_metric=$(grep -o '"detailedroute__route__drc_errors": *[0-9]*' "$logs/5_2_route.json" \
+             | grep -o '[0-9]*$' || true)
+[[ $drc_metric =~ ^[0-9]+$ ]] || fail "the routing metrics hold no DRC count"
+(( drc_report == drc_metric )) || fail "DRC report ($drc_report) and metric ($drc_metric) differ"
+
+# ------------------------------------------------------------ timing
+# One session a corner, so that no corner's latency leaks into another's.
+readout=$work/readout.log
+: > "$readout"
+for corner in slow fast; do
+    case $corner in
+        slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+    esac
+    FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_CORNER=$corner \
+    FLOW_LIB=$lib FLOW_SDC=$root/flow/constraint.sdc \
+        openroad -exit -no_init -no_splash -threads 2 "$root/flow/report.tcl" \
+        >> "$readout" 2>&1 || fail "the $corner readout failed, see build/flow/readout.log"
+done
+
+number='-?[0-9]+(\.[0-9]+)?'
+figure() {
+    local value
+    value=$(awk -v key="$1" -v corner="$2" '$1 == "FLOW" && $2 == key && $3 == corner { print $4 }' "$readout")
+    [[ $value =~ ^$number$ ]] || fail "no $1 figure at $2 in the readout"
+    echo "$value"
+}
+
+antennas=$(figure antennas all)
+registers=$(figure registers all)
+setup_slow=$(figure setup slow)
+setup_fast=$(figure setup fast)
+hold_slow=$(figure hold slow)
+hold_fast=$(figure hold fast)
+
+worst() {
+    awk -v a="$1" -v b="$2" 'BEGIN { if (a + 0 <= b + 0) print a, "slow"; else print b, "fast" }'
+}
+read -r setup_worst setup_corner < <(worst "$setup_slow" "$setup_fast")
+read -r hold_worst hold_corner < <(worst "$hold_slow" "$hold_fast")
+
+# ------------------------------------------------------------ figures
+echo "$registers registers, routing DRC $drc_metric, antenna nets $antennas"
+echo "worst setup at $setup_corner, worst hold at $hold_corner"
+echo "route_violations = $(( drc_metric + antennas ))"
+echo "setup_slack_ns = $setup_worst"
+echo "hold_slack_ns = $hold_worst"
+echo "setup_slack_slow_ns = $setup_slow"
+echo "setup_slack_fast_ns = $setup_fast"
+echo "hold_slack_slow_ns = $hold_slow"
+echo "hold_slack_fast_ns = $hold_fast"
+seconds() {
+    awk -v time="$1" 'BEGIN { split(time, part, "m"); sub("s", "", part[2]); printf "%.0f", part[1] * 60 + part[2] }'
+}
+# times must run in this shell, as a subshell would count only itself
+times > "$work/times.log"
+{ read -r _; read -r child_user child_sys; } < "$work/times.log"
+echo "run time $(( $(date +%s) - start )) s, cpu $(seconds "$child_user") s user and $(seconds "$child_sys") s system"
