@@ -70,12 +70,12 @@ sine-run: setup layout
 model-vs-sine: setup layout
 	$(PYTHON_EXE) -m benches.model_vs_sine
 
-# The whole-circuit deck with Gear alone and with KLU and bypass, side by
-# side, for the ratio of their CPU times.
+# The whole-circuit deck with Gear and KLU and with device bypass added, side
+# by side, for the ratio of their CPU times.
 run-time: setup layout
-	$(SIGNOFF) sim benches/records.toml top_dc_gear --corner tt --samples 0 > build/run-time-gear.log 2>&1 & \
-	$(SIGNOFF) sim benches/records.toml top_dc_klu --corner tt --samples 0 > build/run-time-klu.log 2>&1; \
-	wait; cat build/run-time-gear.log build/run-time-klu.log
+	$(SIGNOFF) sim benches/records.toml top_dc_klu --corner tt --samples 0 --out build/run-time-klu > build/run-time-klu.log 2>&1 & \
+	$(SIGNOFF) sim benches/records.toml top_dc_bypass --corner tt --samples 0 --out build/run-time-bypass > build/run-time-bypass.log 2>&1; \
+	wait; cat build/run-time-klu.log build/run-time-bypass.log
 
 # Stage-1 offset over 30 fixed-seed mismatch samples at tt.
 offset-record: setup layout

@@ -29,7 +29,7 @@ VCM_VOLTS = top_dc.VCM_VOLTS
 BIN = 3
 STATE_PHASE = 3          # grid points after a CLK2 rise, inside P1 of stage 2
 PROBES = ["xafe.x1p", "xafe.x1n", "xafe.x2p", "xafe.x2n", "xafe.hp", "xafe.hn"]
-OPTIONS = ".options method=gear klu bypass=1"
+OPTIONS = top_dc.OPTIONS
 
 
 def sine_source(amplitude, frequency):

@@ -35,7 +35,9 @@ SAMPLE_PHASE = 7        # grid points after a CLK2 rise: 3/8 T2 after the fall
 WORDS = CYCLES * 4
 STATE_PHASE = 3         # grid points after a CLK2 rise: both states static
 PROBES = ["xafe.x1p", "xafe.x1n", "xafe.x2p", "xafe.x2n"]
-OPTIONS = ".options method=gear klu bypass=1"
+# No device bypass: it let stage 1 gain about 0.2% a cycle and cost a sine
+# run 17 dB; see doc/failures/sine-run-model-gap.rst.
+OPTIONS = ".options method=gear klu"
 # Longest time step. With the default (the 122 ns grid) a step of about
 # 110 ns ending at a clock edge let the comparators' SR latches settle in
 # the other state while P2 was on; see doc/failures/whole-circuit-latch-step.rst.

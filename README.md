@@ -6,9 +6,10 @@ Stage 1 samples at fs1 = 256 kHz (an oversampling ratio of 64 for a 2 kHz
 band) and stage 2 at fs2 = 4 fs1. A hold capacitor keeps the stage-1
 integrator output, stage 2 reads it four times per fs1 cycle, and the logic
 cancels stage 1's quantization error with g (1 - z^-4) at fs2. The 8-bit g
-is loaded through pins (G_LOAD, G_LOAD_EN); the sign-sign LMS that will set
-it at start-up is not built yet. The IP aims at
-72 dB peak SNDR in the 2 kHz band for less than 30 uA from the analog supply.
+is set at start-up by a sign-sign LMS with the input shorted and cmp1
+dithered, or loaded through pins (G_LOAD, G_LOAD_EN). The IP aims at 72 dB
+peak SNDR in the 2 kHz band for less than 30 uA from the analog supply. Its
+datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -23,74 +24,72 @@ The signal path, the clock generators and the logic are shown below.
    +--------------------------------+  |   +----------+           +---------------------------+
           ^ DAC(v1)                    v                                 | x2          ^ DAC(v2)
           +----------- v1 ----- antrate_cmp (cmp1)            antrate_cmp (cmp2) ------+
+                        antrate_dither -^ (DITH, during CAL)
    CLK1 -> antrate_clkgen -> stage-1 phases                              | v2
    CLK2 -> antrate_clkgen -> stage-2 phases                              |
    antrate_bias -> ota1, ota2, VCMI                                      |
                           v1 ---------------+----------------------------+
                                             v
-               antrate_dig: Y = z^-6 v1 + g (1 - z^-4) v2 at fs2, g register, G_LOAD
+      antrate_dig: Y = z^-6 v1 + g (1 - z^-4) v2 at fs2, g register, G_LOAD,
+                   CAL sequence, dither LFSR, sign-sign LMS on sinc3-decimated differences
 ```
 
 ## 2. Results
 
 The figures below were printed by the named benches in one `bash .ci/run`
-on a fresh clone with an empty HOME (commit 8fbf62c, 2026-12-23; `signoff
-run` of `signoff/antrate.toml` and `signoff/antrate_core.toml`), with
-ngspice 45 and the kit's sky130A models, and with mismatch off unless a row
-says so. The limits are the specification's. "Extracted" means that the
-stage-1 core, `antrate_ota1` and `antrate_int1`, was simulated from its
-drawn layout with the wiring capacitance that Magic extracted (no wire
-resistance), and every other cell from its schematic. "Schematic" means that
-every cell was simulated from its schematic.
+on a fresh clone with an empty HOME (commit b640034, 2026-12-24; `signoff
+run` of `signoff/antrate.toml` and `signoff/antrate_core.toml`, both ending
+in SIGNOFF PASS), with ngspice 45, Icarus Verilog 13, OpenROAD 26Q2 and the
+kit's sky130A models, and with mismatch off unless a row says so. The
+limits are the specification's. "Extracted" means that the stage-1 core,
+`antrate_ota1` and `antrate_int1`, was simulated from its drawn layout with
+the wiring capacitance that Magic extracted (no wire resistance), and every
+other cell from its schematic. "Schematic" means that every cell was
+simulated from its schematic. "Model" means the Python model of
+`model/modulator.py` with parameters that its block benches measured at the
+same corner and sample on the extracted netlist.
 
-| Row | Limit | Figure | Corners | Bench, netlist |
-|---|---|---|---|---|
-| dc_mean | at most 2% FS | 0.0285% (ff_hot) to 0.0701% (ss_cold) | all four | `top_dc`, extracted |
-| dc_mean_mismatch | at most 2% FS | 0.0029% to 0.375% | tt, 4 samples | `top_dc`, extracted |
-| main_typical | at most 2% FS | 0.813% | tt | `top_dc`, extracted |
-| win_rms_all (project row) | at most 2% FS | 0.441% (ff_hot) to 0.813% (tt); 0.441% to 0.647% over the 4 samples | all four | `top_dc`, extracted |
-| decisions (project row) | 0 | 0 | all four | `top_dc`, extracted |
-| stage1_steps (project row) | 0 | 0 (0 in the 4 samples too) | all four | `top_dc`, extracted |
-| settling | at most 1.6 us | 0.571 us (ff_hot) to 1.132 us (ss_cold) | all four | `int1_settle`, extracted |
-| ota1_pm | at least 55 deg | 79.0 deg (ff_hot) to 81.0 deg | all four | `ota1_loop`, extracted |
-| ota1_cm_pm | at least 55 deg | 78.2 deg (ss_cold) to 79.9 deg | all four | `ota1_loop`, extracted |
-| ota2_pm | at least 55 deg | 64.3 deg (ff_hot) to 74.5 deg | all four | `ota2_loop`, schematic |
-| ota2_cm_pm | at least 55 deg | 69.7 deg (ss_cold) to 71.8 deg | all four | `ota2_loop`, schematic |
-| supply_current | at most 30 uA (stretch 20) | 13.31 uA (cycles 20 to 28; 13.29 uA over cycles 4 to 12) | tt | `idd`, extracted |
-| bias_startup | at most 20 us | 10.12 us to 10.32 us (ss_cold) | all four | `bias_start`, schematic |
-| nonoverlap (project row) | at least 2 ns | 6.28 ns (ff_hot) to 10.34 ns (ss_hot); longest 11.2 ns to 18.6 ns | all four | `nonoverlap`, schematic |
-| reset_test | 0 unknown bits | 0 | logic | `rtl_reset`, Icarus |
-| core_settling (`antrate_core`) | at most 1.6 us | 0.572 us (ff_hot) to 1.133 us (ss_cold) | all four | `core_settle`, extracted core |
-| core area (goal) | at most 14400 um2 | 13210 um2 (117.8 um by 112.2 um) | | Magic |
+The main figures are listed below. Every row, with its source and run, is
+in the datasheet (`doc/datasheet.rst`, section 5).
 
-The drawn cells pass DRC in Magic and KLayout, match their schematics in
-netgen (`antrate_ota1` 21 devices, `antrate_int1` 78, `antrate_core` 99),
-and carry 533 fF, 914 fF and 1448 fF of extracted wiring capacitance.
-Antenna and density rules were not run. The planted faults were caught:
-`startup_open` (the start-up injector's drain on a mistyped net) by
-`bias_start`, with the bias dead at every corner, and `core_seam_swap` (the
-summing-node tracks crossed at the seam between the drawn leaves) by LVS of
-`antrate_core`.
+| Row | Limit | Figure | Source, bench |
+|---|---|---|---|
+| sndr_peak, worst corner | at least 72 dB | 80.28 dB at ff_hot, -0.5 dBFS | model, `model` |
+| sndr_mismatch, worst of 8 samples | at least 72 dB | 79.25 dB (tt, sample 8) | model, `model` |
+| q2_suppression | at least 15 dB | 17.00 dB | model with ideal stages, `model_ideal` |
+| calibration_cycles | at most 4096 | 3969 at every corner | model with the bit-true LMS, `model` |
+| model_agreement, worst corner | at most 1% FS | 0.1225% at ff_hot | model against extracted, `top_dc` |
+| dc_mean, worst corner | at most 2% FS | 0.0620% at ss_cold | `top_dc`, extracted |
+| settling, worst corner | at most 1.6 us | 1.132 us at ss_cold | `int1_settle`, extracted |
+| supply_current | at most 30 uA | 13.30 uA | `idd`, extracted |
+| lms_bench, lms_cycles | 0, at most 4096 | 0 failures, 3969 cycles | `lms`, Icarus |
+| setup_slack, hold_slack | at least 0 ns | 289.36 ns, 0.132 ns | `flow`, OpenROAD |
 
-The decision count judges each comparator decision against the sign of its
-input at the strobe, with a margin of 10 mV for the comparator's offset.
-The stage-1 step count judges each fs1 cycle's step of x1 against
-b1 (u - v1), with the same margin; it sees a latch that changes state
-between strobes, which the decision count cannot (see
-`doc/failures/whole-circuit-latch-step.rst`). In the mismatch samples,
-which the decision row does not judge, sample 4 gave two decisions of cmp1
-off by more than 10 mV. In the CI run before the time-step limit (commit
-e787412) sample 4 gave three and sample 1 one, and in both every decision
-of cmp1 lay on the side of one threshold, between +10.5 mV and +12.6 mV in
-sample 1 and between -23.6 mV and -15.6 mV in sample 4: cmp1's own offset
-under mismatch. The comparators' offset under mismatch has no bench of its
-own yet; it is an input of the model.
+### The model
 
-The rows of the model (SNDR, calibration cycles, stage-2 noise drop, model
-agreement), of the LMS and of the logic's flow are not measured yet and
-stand in `signoff/pending`. The whole-circuit runs load the nominal g code
-120 (g = 2.641) from the capacitor ratios and the hold droop, not yet the
-code of the model's calibration.
+The model (`model/modulator.py`) steps both stages at the circuit's own
+timing: stage 1 once a fs1 cycle and stage 2 four times, the hold read
+with the measured droop of each read and its tracking error, each
+amplifier's input error as a polynomial of its output swing, the capacitor
+ratios of each side, the stage-1 offset, both comparators' offsets, cmp1's
+dither step, each stage's settling error, the measured swing as a clip, and
+kT/C plus amplifier noise as seeded white noise. The noise is an estimate
+from `.noise` of each amplifier closed with its feedback factor, because
+ngspice has no periodic noise analysis; it limits the SNDR at about 80 dB.
+Its block benches (`benches/blocks/`) hold ota1 and ota2, cmp1 and cmp2,
+and the capacitor arrays each in one deck, so that a mismatch sample draws
+both of a pair in the same deck (cmp1 and cmp2 differ by 2 mV to 23 mV in
+the 8 samples). One `model` run took 84 s to 97 s of CPU time for its block
+benches and about 14 s more of wall time for calibration and sweep in the CI run above,
+side by side with the rest of CI on an 8-core machine.
+
+`top_dc` runs the same block benches with mismatch switched off, loads the
+code of the model's calibration at its corner (118 to 122), and prints the
+model's decoded mean of the same 0.3 FS input beside the circuit's. In the
+mismatch samples the model's code and mean are those of the corner, and
+the circuit's mean differs from them by 0.13% to 0.46% FS, its own offset.
+
+MODEL_VS_SINE
 
 ### Run time
 
@@ -100,13 +99,14 @@ Before the step limit, run side by side at tt on one machine with the
 extracted core, the trapezoidal deck took 918.9 s of CPU time and the Gear,
 KLU and bypass deck 705.4 s (0.77); Gear alone took 1026 s against 585 s
 for it (0.57), on a heavily loaded machine. In the CI run above the eight
-whole-circuit runs took 799 s to 830 s of CPU time each, side by side on an
-8-core machine, against 778 s to 817 s for the same runs without the step
-limit in a CI run of commit e787412 on the same machine. The whole
-`bash .ci/run` took 18 minutes of wall time and 7054 s of CPU time (user
-and system), against 41 minutes and 19245 s for the first cut's CI on
-another machine with the trapezoidal decks. Hosts differ in speed by up to
-three times, so only the ratios measured side by side compare the options.
+`top_dc` runs took 782 s to 830 s of CPU time each, block benches
+included. The `flow` bench took 377 s of wall time and 604 s of CPU time.
+The whole `bash .ci/run` took 27.6 minutes of wall time and 9969 s of CPU
+time (user and system) on an 8-core machine that also ran one recorded
+sine run, against 18 minutes and 7054 s for the CI run of commit 8fbf62c
+before the model, the logic's flow and the LMS bench were added, and
+5770 s for the first complete CI. Hosts differ in speed by up to three
+times, so only the ratios measured side by side compare the options.
 
 ### Recorded runs outside CI
 
@@ -144,11 +144,14 @@ make test
 ```
 
 Both install the Python packages of `requirements.txt` first, and the
-klayout module for `$PYTHON_EXE` where it lacks one. The project needs
-these tools on the path: ngspice, Icarus Verilog (`iverilog`, `vvp`), Magic,
-netgen and KLayout (for the drawn core's checks), and `signoff`, the
-project's sign-off command. `make test` draws the core (`make layout`)
-before the sign-off. The last line of `signoff run`
+klayout module for `$PYTHON_EXE` where it lacks one. `make main` runs the
+model's block benches and calibration first and loads the code that they
+give. The project needs these tools on the path: ngspice, Icarus Verilog
+(`iverilog`, `vvp`), Magic, netgen and KLayout (for the drawn core's
+checks), OpenROAD and Yosys with OpenROAD-flow-scripts at `$FLOW_HOME` (for
+the logic's flow), and `signoff`, the project's sign-off command. `make
+test` draws the core (`make layout`) before the sign-off. After it, `make
+plots` draws the datasheet's curves from its run folders. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which lists each row, cell
 and planted fault that is not met or not built yet, with its reason. CI runs
@@ -160,11 +163,12 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a file, the eight leaf cells, the analog top `antrate_afe` and the assembled stage-1 core `antrate_core` |
-| `layout/` | `core.py`, which draws `antrate_ota1`, `antrate_int1` and `antrate_core` into `build/gds/`, and `plot.py`, which makes the README's picture |
-| `rtl/` | the logic `antrate_dig.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks and command benches; `cmp_check`, `clkgen_check` and `int2_read` are block benches run by hand, and `records.toml`, `offset.toml` and `crossings.toml` are configurations of recorded runs, all outside CI |
-| `model/` | decoding, the bit-true combiner and the ideal-stage model |
+| `circuits/` | one SPICE subcircuit a file, the nine leaf cells, the analog top `antrate_afe` and the assembled stage-1 core `antrate_core` |
+| `layout/` | `core.py`, which draws `antrate_ota1`, `antrate_int1` and `antrate_core` into `build/gds/`, and `plot.py`, which makes the picture of the core |
+| `rtl/` | the logic `antrate_dig.sv` (combiner, g register, CAL sequence, dither LFSR, LMS) and its d_cosim wrapper |
+| `flow/` | `run.sh`, the logic through the stock OpenROAD flow on sky130_fd_sc_hd, with its configuration, constraints and timing readout |
+| `benches/` | ngspice decks and command benches, the model's block benches in `blocks/`, and the LMS bench; `cmp_check`, `clkgen_check` and `int2_read` are block benches run by hand, and `records.toml`, `offset.toml` and `crossings.toml` are configurations of recorded runs, all outside CI |
+| `model/` | the modulator model and its block-bench reader, the bit-true LMS, the ideal-stage model, decoding, SNDR and the bit-true combiner |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, with inputs the project writes in `tests/cases/` |
-| `doc/` | design review table, the offset and crossings records, the layout picture and design failure notes (`doc/failures/`) |
+| `tests/` | pytest tests, with inputs the project writes and the planted faults' patches in `tests/cases/` |
+| `doc/` | the datasheet with its curves and their script `plots.py`, the design review table, the offset and crossings records, and design failure notes (`doc/failures/`) |
