@@ -149,10 +149,14 @@ listed in ``signoff/pending``).
      - CI's time depends on the host by a factor of three, and the
        whole-circuit runs are most of it.
      - Medium
-     - The whole-circuit decks integrate with Gear, KLU and device bypass,
-       accepted because the decision count stays zero at the four corners.
+     - The whole-circuit decks integrate with Gear and KLU. Device bypass
+       was first accepted because the decision count stayed zero at the
+       four corners, then dropped, because it made stage 1 gain about 0.2%
+       a cycle and cost a sine run 17 dB
+       (``doc/failures/sine-run-model-gap.rst``).
      - CPU ratios measured side by side with ``make run-time`` and the
-       trapezoidal deck, recorded in section 2 (now).
+       trapezoidal deck, and the sine runs with and without bypass,
+       recorded in section 2 (now).
    * - R16
      - The supply current was taken while the loops recover.
      - Low
@@ -292,7 +296,10 @@ before the time step was held to 10 ns.
 
 Gear with KLU and bypass counted zero decisions off by more than 10 mV at
 the four corners with the extracted core (CI runs of commits e787412 and
-8fbf62c), so it is the whole-circuit decks' option. The trapezoidal rule
+8fbf62c), and was the whole-circuit decks' option until the sine run of
+section 2.3 showed that bypass alters the integrator; from commit ce25613
+the decks use Gear with KLU alone, whose cost against bypass
+``make run-time`` measures side by side (not run yet). The trapezoidal rule
 is not accepted (R20). Holding the step to 10 ns cost little: the eight
 whole-circuit runs took 799 s to 830 s of CPU time each in the CI run of
 8fbf62c against 778 s to 817 s in that of e787412, on the same machine.
@@ -333,6 +340,20 @@ fs2 with a Hann window over the 2 kHz band.
      - 44.58
      - 0 and 0
      - 0
+   * - Commit f953145, step held to 10 ns, no device bypass
+     - 81.98
+     - 82.21
+     - 119
+     - 44.75
+     - 0 and 0
+     - 0
+   * - Model on the same input, ``make model-vs-sine``
+     - 83.13
+     - 83.84
+     - 122
+     - 45.57
+     -
+     -
    * - Ideal stages, ``python3 -m benches.sine_run --ideal``
      - 79.02
      - 81.99
@@ -344,11 +365,16 @@ fs2 with a Hann window over the 2 kHz band.
 The first run lost part of a DAC step in 30 cycles to latches that changed
 state between strobes (``doc/failures/whole-circuit-latch-step.rst``); with
 the step held to 10 ns no decision and no stage-1 step was off by more than
-10 mV. The circuit still decodes 17 dB under the ideal stages at the same
-tone. That run has no noise source, so the gap comes from the stages' own
-errors (finite gain, settling, charge injection, the hold and the
-references); finding which is the work of the model and its block benches.
-The second run took 5339 s of CPU time and 5604 s of wall time.
+10 mV, but the circuit still decoded 17 dB under the ideal stages. The model
+with its block benches at tt on the same netlist found the stage-1 update
+close to lossless (a = 1.00026) where the recorded run fitted a = 1.00225,
+and the stage-1 block bench reproduced the recorded run's figure only with
+ngspice's device bypass (``doc/failures/sine-run-model-gap.rst``). Taken
+again without bypass, the same circuit decodes 81.98 dB at code 120, 1.15 dB
+under the model and about 3 dB over the ideal stages at that code, whose
+optimum lies at code 124. The runs took 5339 s (with bypass, commit
+8fbf62c) and 6260 s (without, commit f953145) of CPU time on differently
+loaded machines.
 
 2.4 Other records
 -----------------

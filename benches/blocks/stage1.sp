@@ -61,7 +61,9 @@ cv1b   v1b    0  20f
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 2n @TSTOP@ 0 2n
+* A 5 ns step limit moved the fitted gains by 1e-4 of themselves against
+* 2 ns, at 70% of the CPU time.
+tran 2n @TSTOP@ 0 5n
 let x1 = v(x1p) - v(x1n)
 
 * ------------------------------------------------ x1 at the end of each P1

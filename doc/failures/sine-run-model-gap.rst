@@ -41,14 +41,16 @@ bypass.
 Fix
 ---
 
-None in the model, because a simulator option is no circuit effect. The
-transistor sine run must be taken again with Gear and without device
-bypass (KLU may stay) before the remaining gap is judged, and before any
-circuit change is made for it.
+The whole-circuit decks (``top_dc`` and ``sine_run``) integrate with Gear
+and KLU and without device bypass. The sine run taken again that way on
+the same commit (f953145) decodes 81.98 dB at code 120 and 82.21 dB at its
+best code 119, with no decision and no stage-1 step off, and the model on
+its input gives 83.13 dB and 83.84 dB (code 122), 1.15 dB apart. The last
+7 dB that the model could not explain were bypass too.
 
 Runs
 ----
 
-``python3 -m benches.model_vs_sine`` on the recorded run at tt, and the
+``python3 -m benches.model_vs_sine`` on the recorded run at tt, the
 stage-1 block bench (benches/blocks/stage1.sp) run by hand at tt with each
-set of options in the table.
+set of options in the table, and ``make sine-run`` with Gear and KLU.

@@ -89,24 +89,43 @@ model's decoded mean of the same 0.3 FS input beside the circuit's. In the
 mismatch samples the model's code and mean are those of the corner, and
 the circuit's mean differs from them by 0.13% to 0.46% FS, its own offset.
 
-MODEL_VS_SINE
+The model was run on the input of the recorded transistor sine run (tt,
+-6 dBFS, 1024 fs1 cycles after 16, the same combiner and analysis, model
+noise off because the transient has none) by `make model-vs-sine`. The
+figures are listed below.
+
+| Run | SNDR, code 120 | Best SNDR | Best code | v1 alone |
+|---|---|---|---|---|
+| Transistors, extracted, Gear and KLU (commit f953145, `make sine-run`) | 81.98 dB | 82.21 dB | 119 | 44.75 dB |
+| Model, tt block benches on the same netlist | 83.13 dB | 83.84 dB | 122 | 45.57 dB |
+| Transistors, same run with device bypass (commit 8fbf62c) | 62.64 dB | 64.85 dB | 118 | 44.58 dB |
+
+The model lies 1.15 dB above the transistors at code 120, inside the 3 dB
+that it may leave unexplained. The 17 dB that the first recorded run lost
+came from ngspice's device bypass, not from the circuit: with
+`bypass=1` the stage-1 block bench fits x1(n+1) = a x1(n) + ... with
+a = 1.0014 to 1.0018 and twice the residual, against a = 1.00026 without it
+(`doc/failures/sine-run-model-gap.rst`). The whole-circuit decks therefore
+integrate with Gear and KLU and without bypass from commit ce25613 on.
+
 
 ### Run time
 
-The whole-circuit decks integrate with Gear, KLU and device bypass
-(`.options method=gear klu bypass=1`) with the time step held to 10 ns.
-Before the step limit, run side by side at tt on one machine with the
-extracted core, the trapezoidal deck took 918.9 s of CPU time and the Gear,
-KLU and bypass deck 705.4 s (0.77); Gear alone took 1026 s against 585 s
-for it (0.57), on a heavily loaded machine. In the CI run above the eight
-`top_dc` runs took 782 s to 830 s of CPU time each, block benches
-included. The `flow` bench took 377 s of wall time and 604 s of CPU time.
-The whole `bash .ci/run` took 27.6 minutes of wall time and 9969 s of CPU
-time (user and system) on an 8-core machine that also ran one recorded
-sine run, against 18 minutes and 7054 s for the CI run of commit 8fbf62c
-before the model, the logic's flow and the LMS bench were added, and
-5770 s for the first complete CI. Hosts differ in speed by up to three
-times, so only the ratios measured side by side compare the options.
+The whole-circuit decks integrate with Gear and KLU (`.options method=gear
+klu`) with the time step held to 10 ns. The sine run without device bypass
+took 6260 s of CPU time against 5339 s for the one with it, on a machine
+that was loaded differently each time, so the cost of dropping bypass was
+not measured side by side (`make run-time` does so). The CI figures of the
+results above come from decks with bypass (commit b640034); the CI run of
+commit ce25613 without it is recorded in the datasheet's section 7. In the
+CI run of b640034 the eight `top_dc` runs took 782 s to 830 s of CPU time
+each, block benches included, and the `flow` bench 604 s. That whole `bash
+.ci/run` took 27.6 minutes of wall time and 9969 s of CPU time (user and
+system) on an 8-core machine that also ran one recorded sine run, against
+18 minutes and 7054 s for the CI run of commit 8fbf62c before the model,
+the logic's flow and the LMS bench were added, and 5770 s for the first
+complete CI. Hosts differ in speed by up to three times, so only ratios
+measured side by side compare options.
 
 ### Recorded runs outside CI
 
@@ -118,15 +137,16 @@ These are run by make targets and recorded in `doc/`:
 - `make crossings`: each block's shortest bench at the supply,
   temperature and passive crossings (schematic), every figure met; in
   `doc/crossings.rst`.
-- `make run-time`: Gear alone against Gear with KLU and bypass, side by
-  side.
+- `make run-time`: the whole-circuit deck with Gear and KLU against the
+  same with device bypass, side by side.
 - `make sine-run`: a -6 dBFS sine through the whole circuit at tt
-  (extracted ota1 and int1, commit 8fbf62c), 1024 fs1 cycles, decoded by
-  the RTL's combiner: 62.6 dB with the nominal code 120 and 64.9 dB with
-  the best code, 118, against 79.0 dB and 82.0 dB (code 124) for ideal
-  stages at the same tone; no decision and no stage-1 step off by more than
-  10 mV. In the design review's recorded runs (`doc/design_review.rst`,
-  section 2), with `make hold-never-tracks`.
+  (extracted ota1 and int1, commit f953145, Gear and KLU), 1024 fs1
+  cycles, decoded by the RTL's combiner: 81.98 dB with the nominal code 120
+  and 82.21 dB with the best code, 119, against 79.0 dB and 82.0 dB
+  (code 124) for ideal stages at the same tone; no decision and no stage-1
+  step off by more than 10 mV. `make model-vs-sine` then runs the model on
+  the same input (the table above). In the design review's recorded runs
+  (`doc/design_review.rst`, section 2), with `make hold-never-tracks`.
 
 The drawn core, made by `make layout-plot` from the GDS:
 
