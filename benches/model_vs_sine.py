@@ -9,7 +9,8 @@ noise, as the transient had none. A third column runs the model with the
 stage-1 update that a least-squares fit finds in the recorded x1, which
 tells a stage-1 effect from a stage-2 one, and a fourth adds what that fit
 leaves over, cycle by cycle. The stage-1 bench runs once more with the
-recorded run's integration options.
+recorded run's integration options. The gap is taken against the model's
+mean over thirteen stage-1 DAC gains within 3e-4 of the measured one.
 """
 
 import dataclasses
@@ -25,6 +26,7 @@ from model.modulator import simulate
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build/signoff/records.sim.sine_run/spec/sine_run/tt"
 WORKDIR = ROOT / "build/model_vs_sine"
+SPREAD_STEPS = np.linspace(-3e-4, 3e-4, 13)
 
 
 def figures(v1, v2, code, discard):
@@ -115,7 +117,19 @@ def main():
     for name, values in columns.items():
         print(f"{name:24s}{values['sndr_db']:10.2f}{values['sndr_best_db']:10.2f}"
               f"{values['best_code']:6d}{values['sndr_v1_db']:10.2f}")
-    gap = columns["model"]["sndr_db"] - columns["transistors"]["sndr_db"]
+    # A noise-free 1-bit cascade is tonal, so one record's SNDR moves by
+    # several dB for a gain change of 1e-4, far below what a bench resolves.
+    # The model is therefore compared as the mean over small DAC-gain steps.
+    spread = []
+    for step in SPREAD_STEPS:
+        nudged = dataclasses.replace(params, settle1_dac=params.settle1_dac + step)
+        v1, v2 = simulate(u, total, nudged)
+        spread.append(spectrum.sndr_db(combiner.combine(v1, v2, code)[discard:] / 128.0,
+                                       sine_run.BIN))
+    print(f"model_spread_min_db = {min(spread):.2f}")
+    print(f"model_spread_max_db = {max(spread):.2f}")
+    print(f"model_spread_mean_db = {np.mean(spread):.2f}")
+    gap = float(np.mean(spread)) - columns["transistors"]["sndr_db"]
     print(f"gap_db = {gap:.2f}")
 
 

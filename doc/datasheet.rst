@@ -143,7 +143,7 @@ stays low. The sequence's constants are listed below.
 ==============
 
 The figures below were printed by the named benches in one ``bash .ci/run``
-on a fresh clone with an empty HOME (commit b640034, 2026-12-24; ``signoff
+on a fresh clone with an empty HOME (commit 4bd3f8a, 2026-12-24; ``signoff
 run`` of ``signoff/antrate.toml`` and ``signoff/antrate_core.toml``, both
 ending in SIGNOFF PASS), with mismatch off unless a row says so. The
 limits are the specification's. "Extracted" means ota1 and int1 from their
@@ -164,17 +164,17 @@ sample.
      - Source, bench
    * - sndr_peak
      - at least 72 dB (stretch 80)
-     - 80.28 dB (ff_hot) to 81.38 dB (ss_cold), each at -0.5 dBFS
+     - 80.21 dB (ff_hot) to 81.70 dB (ss_cold), each at -0.5 dBFS
      - all four
      - model, ``model``
    * - sndr_mismatch
      - at least 72 dB
-     - 79.25 dB to 81.31 dB
+     - 79.52 dB to 81.21 dB
      - tt, 8 samples
      - model, ``model``
    * - calibration_cycles
      - at most 4096
-     - 3969 (codes 118 to 122 at the corners, 119 to 124 in the
+     - 3969 (codes 121 and 122 at the corners, 118 to 125 in the
        samples)
      - all four
      - model with the bit-true LMS, ``model``
@@ -185,27 +185,27 @@ sample.
      - model with ideal stages, ``model_ideal``
    * - model_agreement
      - at most 1% FS
-     - 0.0024% (ss_cold) to 0.1225% (ff_hot)
+     - 0.0350% (ss_cold) to 0.0924% (ff_hot)
      - all four
      - model against extracted, ``top_dc``
    * - dc_mean
      - at most 2% FS
-     - 0.0291% (ff_hot) to 0.0620% (ss_cold)
+     - 0.0273% (tt) to 0.0438% (ff_hot)
      - all four
      - ``top_dc``, extracted
    * - dc_mean_mismatch
      - at most 2% FS
-     - 0.0374% to 0.3613%
+     - 0.0050% to 0.3838%
      - tt, 4 samples
      - ``top_dc``, extracted
    * - main_typical
      - at most 2% FS
-     - 0.5936%
+     - 0.4872%
      - tt
      - ``top_dc``, extracted
    * - win_rms_all (project row)
      - at most 2% FS
-     - 0.4839% (ss_hot) to 0.5936% (tt)
+     - 0.4872% (tt) to 0.5799% (ss_cold)
      - all four
      - ``top_dc``, extracted
    * - decisions (project row)
@@ -314,13 +314,13 @@ caught: ``startup_open`` (the start-up injector's drain on a mistyped net) by
 between the drawn leaves) by LVS of ``antrate_core``; ``dither_pair_length``
 (cmp1's dither pair 5 um long instead of 0.5 um) by ``sndr_peak``, because
 the step falls below 1 mV, the model's calibration walks g to code 0 and
-the SNDR falls to 64.6 dB at tt; and ``lms_sign_reversed`` (the LMS update's
+the SNDR falls to 64.41 dB at tt and 67.44 dB at most at the other corners; and ``lms_sign_reversed`` (the LMS update's
 sign reversed) by ``lms_bench``, with 24 failed checks.
 
 The stretch row of the SNDR is met at every corner only at -0.5 dBFS. The
 sweep's single 8192-cycle records scatter by about 2 dB between
-neighbouring levels (78.95 dB at -1 dBFS, 81.10 dB at -0.5 dBFS and
-79.47 dB at 0 dBFS at tt), so the stretch margin is within that scatter,
+neighbouring levels (79.06 dB at -1 dBFS, 81.48 dB at -0.5 dBFS and
+79.74 dB at 0 dBFS at tt), so the stretch margin is within that scatter,
 while the 72 dB limit holds at every level from -6 dBFS up, at every corner
 and sample.
 
@@ -357,11 +357,11 @@ The drawn stage-1 core (``make layout-plot``):
 7. Run time
 ===========
 
-In the CI run of section 5, one run of the ``model`` bench took 84 s to
-97 s of CPU time for its block benches and about 14 s more of wall time for
-the calibration and the sweep, at each of the 4 corners and 8 samples. The
-eight whole-circuit ``top_dc`` runs took 782 s to 830 s of CPU time each,
-their block benches included, and the ``flow`` bench 604 s. The whole
-``bash .ci/run`` took 27.6 minutes of wall time and 9969 s of CPU time
+In the CI run of section 5, one run of the ``model`` bench took 70 s to
+83 s of CPU time for its block benches and about 3 s more for the
+calibration and the sweep, at each of the 4 corners and 8 samples. The
+eight whole-circuit ``top_dc`` runs took 984 s to 1060 s of CPU time each,
+their block benches included, and the ``flow`` bench 580 s. The whole
+``bash .ci/run`` took 27.6 minutes of wall time and 11252 s of CPU time
 (user and system) on an 8-core machine. Hosts differ in speed by up to
 three times.

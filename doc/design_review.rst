@@ -216,7 +216,8 @@ cell from its schematic.
 2.1 Whole circuit at 0.3 FS
 ---------------------------
 
-``top_dc`` at tt with the nominal g code (120) and mismatch off.
+``top_dc`` at tt with mismatch off, with the nominal g code (120) up to
+commit 8fbf62c and the code of the model's calibration after it.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +254,13 @@ cell from its schematic.
      - 0.813
      - 0
      - 816 s
+   * - Whole circuit as designed
+     - CI run of commit 4bd3f8a, extracted, Gear with KLU and no bypass,
+       step held to 10 ns, the model's code 121
+     - 0.0273
+     - 0.487
+     - 0
+     - 1004 s, block benches included
    * - Hold that never tracks (R5)
      - ``make hold-never-tracks`` on commit e787412 with this target's
        layout step added, extracted, Gear with KLU and bypass, no step
@@ -347,11 +355,13 @@ fs2 with a Hann window over the 2 kHz band.
      - 44.75
      - 0 and 0
      - 0
-   * - Model on the same input, ``make model-vs-sine``
-     - 83.13
-     - 83.84
-     - 122
-     - 45.57
+   * - Model on the same input, ``make model-vs-sine`` (block benches
+       of commit 4bd3f8a); mean over thirteen stage-1 DAC gains within
+       3e-4 in brackets
+     - 85.95 (83.90)
+     - 85.96
+     - 121
+     - 46.23
      -
      -
    * - Ideal stages, ``python3 -m benches.sine_run --ideal``
@@ -370,9 +380,11 @@ with its block benches at tt on the same netlist found the stage-1 update
 close to lossless (a = 1.00026) where the recorded run fitted a = 1.00225,
 and the stage-1 block bench reproduced the recorded run's figure only with
 ngspice's device bypass (``doc/failures/sine-run-model-gap.rst``). Taken
-again without bypass, the same circuit decodes 81.98 dB at code 120, 1.15 dB
-under the model and about 3 dB over the ideal stages at that code, whose
-optimum lies at code 124. The runs took 5339 s (with bypass, commit
+again without bypass, the same circuit decodes 81.98 dB at code 120, 1.92 dB
+under the model's mean and inside its range of 79.86 dB to 89.81 dB over
+thirteen stage-1 DAC gains within 3e-4 (a noise-free record is tonal, so a
+single one moves by several dB for such a change), and about 3 dB over the
+ideal stages at that code, whose optimum lies at code 124. The runs took 5339 s (with bypass, commit
 8fbf62c) and 6260 s (without, commit f953145) of CPU time on differently
 loaded machines.
 

@@ -44,9 +44,14 @@ Fix
 The whole-circuit decks (``top_dc`` and ``sine_run``) integrate with Gear
 and KLU and without device bypass. The sine run taken again that way on
 the same commit (f953145) decodes 81.98 dB at code 120 and 82.21 dB at its
-best code 119, with no decision and no stage-1 step off, and the model on
-its input gives 83.13 dB and 83.84 dB (code 122), 1.15 dB apart. The last
-7 dB that the model could not explain were bypass too.
+best code 119, with no decision and no stage-1 step off. The model on its
+input gave 83.13 dB at code 120 with the first stage-1 block bench (2 ns
+step limit) and 85.95 dB with the later one (5 ns), whose gains differ by
+1e-4. A noise-free record is tonal, so the comparison is made against the
+model's mean over thirteen stage-1 DAC gains within 3e-4 of the measured
+one: 83.90 dB, with a range of 79.86 dB to 89.81 dB, 1.92 dB over the
+transistors. The last 7 dB that the model could not explain were bypass
+too.
 
 Runs
 ----
