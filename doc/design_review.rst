@@ -297,17 +297,25 @@ before the time step was held to 10 ns.
      - 705.4 s
      - 918.9 s
      - 0.77
-   * - Gear with KLU and bypass, against Gear alone (``make run-time``)
+   * - Gear with KLU and bypass, against Gear alone (``make run-time`` of
+       that time)
      - 585 s
      - 1026 s
      - 0.57
+   * - Gear with KLU, against the same with bypass (``make run-time`` on
+       commit d1963f3, step held to 10 ns, block benches included)
+     - 974.3 s
+     - 761.2 s
+     - 1.28
 
 Gear with KLU and bypass counted zero decisions off by more than 10 mV at
 the four corners with the extracted core (CI runs of commits e787412 and
 8fbf62c), and was the whole-circuit decks' option until the sine run of
 section 2.3 showed that bypass alters the integrator; from commit ce25613
-the decks use Gear with KLU alone, whose cost against bypass
-``make run-time`` measures side by side (not run yet). The trapezoidal rule
+the decks use Gear with KLU alone, 1.28 times the CPU time of the deck
+with bypass side by side, which decoded 0.0466% and 0.594% where the deck
+without it decoded 0.0273% and 0.487% (``err_pct`` and ``win_rms_pct``).
+The trapezoidal rule
 is not accepted (R20). Holding the step to 10 ns cost little: the eight
 whole-circuit runs took 799 s to 830 s of CPU time each in the CI run of
 8fbf62c against 778 s to 817 s in that of e787412, on the same machine.

@@ -126,7 +126,9 @@ minutes of wall time and 11252 s of CPU time (user and system) on an 8-core
 machine, 1.95 times the 5770 s of the first complete CI, against 9969 s for
 the CI run of commit b640034 with device bypass on the same machine. Hosts
 differ in speed by up to three times, so only ratios measured side by side
-compare options.
+compare options. Side by side at tt (`make run-time` on commit d1963f3),
+the deck without bypass took 974.3 s of CPU time and the one with it
+761.2 s (1.28), block benches included.
 
 ### Recorded runs outside CI
 
