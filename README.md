@@ -124,7 +124,10 @@ their block benches included, the twelve `model` runs 73 s to 87 s, and the
 `flow` bench 580 s (341 s of wall time). The whole `bash .ci/run` took 27.6
 minutes of wall time and 11252 s of CPU time (user and system) on an 8-core
 machine, 1.95 times the 5770 s of the first complete CI, against 9969 s for
-the CI run of commit b640034 with device bypass on the same machine. Hosts
+the CI run of commit b640034 with device bypass on the same machine. The
+CI run of commit 8438d10, which changed only documents and a recorded-run
+script, printed the same figures in 28.4 minutes and 11429 s (1.98 times
+the first). Hosts
 differ in speed by up to three times, so only ratios measured side by side
 compare options. Side by side at tt (`make run-time` on commit d1963f3),
 the deck without bypass took 974.3 s of CPU time and the one with it
