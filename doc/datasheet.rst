@@ -115,7 +115,7 @@ cycles, takes first differences of both, and moves g by the product of
 their signs. The step halves every 32 updates. CAL is then released and
 CAL_DONE rises. With G_LOAD_EN high the loaded code is used at once and CAL
 stays low. The dither step through ``antrate_dither`` (``dither_run``,
-0.244 V at ss_hot to 0.312 V at ss_cold) lies within 4 mV of the step that
+schematic, 0.244 V at ss_hot to 0.312 V at ss_cold) lies within 4 mV of the step that
 the model's comparator bench measures with the references applied straight
 to the dither pair, at every corner, in the CI run of section 5. The
 sequence's constants are listed below.

@@ -93,8 +93,9 @@ listed in ``signoff/pending``).
      - Medium
      - g = GMIN + code/128 with the nominal mid-range.
      - ``tests/test_rtl.py`` and ``tests/test_decode.py`` use the code map;
-       the model's calibration ends at code 119 to 121 at every corner and
-       sample, mid-range (now).
+       the model's calibration ends at codes 118 to 125 over the four
+       corners and eight samples of the CI run of commit 4bd3f8a, near
+       mid-range (now).
    * - R9
      - CI time closes only at the stated per-run caps.
      - Medium

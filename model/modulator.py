@@ -226,12 +226,6 @@ SIGNAL_BIN = 23
 SWEEP_DBFS = (-40.0, -20.0, -10.0, -6.0, -4.0, -3.0, -2.0, -1.0, -0.5, 0.0)
 
 
-def block_parameters(header_text, netlist_path, workdir):
-    """Parameters from the block benches, run in workdir with this header."""
-    from model import blocks
-    return blocks.measure(header_text, netlist_path, workdir)[0]
-
-
 def calibration(params):
     """The LMS on the model's CAL run: input shorted, dither on, from power-up."""
     from model import lms
