@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS   := ngspice iverilog vvp $(SIGNOFF)
 
 .PHONY: setup main test pytest signoff layout layout-plot hold-never-tracks \
-        sine-run model-vs-sine run-time offset-record crossings flow plots clean
+        sine-run model-vs-sine stage1-tolerances run-time offset-record crossings flow plots clean
 
 # ------------------------------------------------------------ set-up
 # ngspice and Icarus come from Debian where the machine lacks them; signoff
@@ -79,6 +79,12 @@ sine-run: setup layout
 # recorded sine run, beside the transistors' figures.
 model-vs-sine: setup layout
 	$(PYTHON_EXE) -m benches.model_vs_sine
+
+# The stage-1 block bench at the default tolerance, which every model run
+# takes, and at reltol 1e-5, on the extracted core and on the schematic.
+stage1-tolerances: setup layout
+	$(SIGNOFF) sim benches/records.toml stage1_tolerances --corner tt --samples 0 --out build/stage1-tolerances
+	$(SIGNOFF) sim benches/records.toml stage1_tolerances --corner tt --samples 0 --schematic --out build/stage1-tolerances-schematic
 
 # The whole-circuit deck with Gear and KLU and with device bypass added, side
 # by side, for the ratio of their CPU times.

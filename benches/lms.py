@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 """Run the logic's CAL sequence in Icarus on bitstreams of the ideal stages.
 
-Every case runs at each of the four phases of the reset's release within an
-fs1 cycle. Prints a line a case and phase, failures (checks missed),
-listed_misses (the known misses of the best code, which stay in the bench
-and are printed but do not count as failures) and cal_cycles (the worst
-case, from the release of RST_N to the rise of CAL_DONE). Exits non-zero
+Every case runs from each of START_FRAMES, all runs in one Icarus process.
+Prints a line a case with its best code and the code from each start frame,
+a line a listed miss (a run that ends more than CODE_TOLERANCE from the
+best code, which is printed and not counted in failures), a line a run that
+fails another check, then failures, listed_misses and cal_cycles (the worst
+run, from the release of RST_N to the rise of CAL_DONE). Exits non-zero
 only when the bench itself cannot run.
 """
 
@@ -17,6 +18,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -27,6 +29,7 @@ SOURCES = [ROOT / "rtl" / "antrate_dig.sv", ROOT / "benches" / "lms_tb.sv"]
 
 FS_VOLTS = 0.8
 OFFSET_3SIGMA = 6.22e-3 / FS_VOLTS      # stage 1, input-referred
+SPAN_OFFSETS = (0.0, 0.5, -0.5, 1.0, -1.0, 3.0, -3.0)     # in sigma
 DITHER_STEP = 0.3 / FS_VOLTS
 X1_IDLE = 0.2 / FS_VOLTS
 MISMATCH = 0.27                         # optimum g off the start code's g
@@ -35,18 +38,22 @@ CODE_TOLERANCE = 3
 CYCLE_LIMIT = 4096
 G_START = combiner.g_of_code(lms.CODE_START)
 LOAD_CODE = 77
+STREAM_WORDS = np.array(["00", "01", "10", "11"])   # v2 v1, as the testbench reads them
 
-# Cases whose code lands more than CODE_TOLERANCE from the best code. They
-# end 5 codes low; the reason and the tries are in
-# doc/failures/lms-span-lattice.rst.
-LISTED_MISSES = {("span+30%", 0), ("span+30%", 1)}
-
-# reset released before fall RELEASE_FIRST + phase; the run covers more
-# than CYCLE_LIMIT cycles after it, so a sequence that never ends shows
+# The logic starts its count at a CLK1 edge, so the phase of the reset
+# within an fs1 cycle changes nothing and the start frame is what moves the
+# result. Each run still releases the reset at another phase, so that all
+# four are seen. The run covers more than CYCLE_LIMIT cycles after the
+# release, so a sequence that never ends shows.
+START_FRAMES = range(2, 10)
 RELEASE_FIRST = 4
-PHASES = range(4)
+LOAD_PHASES = range(4)
 FRAMES = CYCLE_LIMIT + 8
 TICKS = 4 * FRAMES
+
+# best-code search: codes either side of the target's, widened while the
+# best sits on an edge
+SEARCH_HALF_WIDTH = 8
 
 # sine for the in-band optimum
 SINE_FRAMES = 8192
@@ -67,18 +74,46 @@ def cases():
         for tag, offset in (("0", 0.0), ("+3s", OFFSET_3SIGMA), ("-3s", -OFFSET_3SIGMA)):
             table.append((f"{label}_offset{tag}", dict(stage2=stage2, offset=offset)))
     for span in SPAN:
-        table.append((f"span{100 * span:+.0f}%", dict(stage2=stage2_for(G_START * (1 + span)))))
+        for sigmas in SPAN_OFFSETS:
+            tag = "0" if sigmas == 0 else f"{sigmas:+g}s"
+            table.append((f"span{100 * span:+.0f}%_offset{tag}",
+                          dict(stage2=stage2_for(G_START * (1 + span)),
+                               offset=sigmas * OFFSET_3SIGMA / 3)))
     table.append(("idle_x1+", dict(x1_start=X1_IDLE)))
     table.append(("idle_x1-", dict(x1_start=-X1_IDLE)))
     return table
 
 
 def best_code(stages):
+    """The code of the best SNDR with a sine, as spectrum.best_code finds it."""
     frames = SINE_FRAMES + SINE_LEAD
     n = np.arange(frames) - SINE_LEAD
     u = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_BIN * n / SINE_FRAMES)
     v1, v2 = ideal.simulate(u, frames, **stages)
-    return spectrum.best_code(v1, v2, SINE_BIN, ideal.N_RATE * SINE_LEAD)[0]
+    discard = ideal.N_RATE * SINE_LEAD
+    sndr = {}
+
+    def measure(codes):
+        for code in codes:
+            if code not in sndr:
+                y = combiner.combine(v1, v2, code)[discard:] / 128.0
+                sndr[code] = spectrum.sndr_db(y, SINE_BIN)
+
+    g_target = ideal.nominal_g() / stages.get("stage2", 1.0)
+    centre = min(max(round(128 * g_target) - combiner.GMIN_Q7, 0), 255)
+    low = max(centre - SEARCH_HALF_WIDTH, 0)
+    high = min(centre + SEARCH_HALF_WIDTH, 255)
+    measure(range(low, high + 1))
+    for _ in range(256 // SEARCH_HALF_WIDTH):
+        best = max(sorted(sndr), key=lambda code: sndr[code])
+        if best == low and low > 0:
+            low = max(low - SEARCH_HALF_WIDTH, 0)
+        elif best == high and high < 255:
+            high = min(high + SEARCH_HALF_WIDTH, 255)
+        else:
+            return best
+        measure(range(low, high + 1))
+    raise SystemExit("lms: the best-code search did not settle")
 
 
 def start_frame(release):
@@ -90,6 +125,24 @@ def start_frame(release):
     return -(-(release + 3) // 4)
 
 
+def release_for(frame):
+    """A release ahead of the first fall of frame, at phase frame mod 4."""
+    return 4 * frame - 6 + frame % 4
+
+
+@dataclass
+class Run:
+    case: str
+    frame: int
+    release: int
+    optimum: int
+    model: lms.Result
+
+    @property
+    def name(self):
+        return f"{self.case}/frame{self.frame}"
+
+
 class Logic:
     def __init__(self, workdir):
         for tool in ("iverilog", "vvp"):
@@ -97,23 +150,36 @@ class Logic:
                 raise SystemExit(f"lms: {tool} is not installed")
         self.workdir = workdir
         self.image = workdir / "lms_tb.vvp"
+        self.lines = []
         subprocess.run(["iverilog", "-g2012", "-o", str(self.image), *map(str, SOURCES)],
                        check=True, capture_output=True, text=True)
 
-    def run(self, name, v1, v2, release, code=0, load=False):
+    def add(self, name, v1, v2, release, code=0, load=False):
+        """Write one run's bitstreams and queue it."""
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
-        ticks = len(v1)
-        bits = [f"{int(b2 > 0)}{int(b1 > 0)}" for b1, b2 in zip(v1, v2)]
+        bits = STREAM_WORDS[2 * (np.asarray(v2) > 0) + (np.asarray(v1) > 0)]
         (folder / "stream.mem").write_text("\n".join(bits) + "\n")
-        run = subprocess.run(["vvp", "-n", str(self.image), f"+ticks={ticks}",
-                              f"+code={code}", f"+load={int(load)}", f"+release={release}"],
-                             cwd=folder, capture_output=True, text=True, timeout=600)
+        self.lines.append(f"{folder} {len(v1)} {code} {int(load)} {release}")
+
+    def run(self):
+        """Every queued run in one vvp process; the rows of each by name."""
+        listing = self.workdir / "runs.txt"
+        listing.write_text("\n".join(self.lines) + "\n")
+        run = subprocess.run(["vvp", "-n", str(self.image), f"+runs={listing}"],
+                             cwd=self.workdir, capture_output=True, text=True,
+                             timeout=60 * len(self.lines))
         if run.returncode != 0 or "lms_tb done" not in run.stdout:
-            raise SystemExit(f"lms: the testbench failed on {name}\n{run.stdout}{run.stderr}")
-        rows = np.loadtxt(folder / "lms.txt", dtype=int, ndmin=2)
-        if rows.shape != (ticks, 5):
-            raise SystemExit(f"lms: {name} logged {rows.shape}, expected ({ticks}, 5)")
+            raise SystemExit(f"lms: the testbench failed\n{run.stdout[-2000:]}{run.stderr}")
+        rows = {}
+        for line in self.lines:
+            folder, ticks = line.split()[:2]
+            name = str(pathlib.Path(folder).relative_to(self.workdir))
+            rows[name] = np.loadtxt(pathlib.Path(folder) / "lms.txt", dtype=int, ndmin=2)
+            if rows[name].shape != (int(ticks), 5):
+                raise SystemExit(f"lms: {name} logged {rows[name].shape}, "
+                                 f"expected ({ticks}, 5)")
+        self.lines = []
         return rows
 
 
@@ -147,14 +213,10 @@ def streams(stages, origin_frame):
     return ideal.simulate(0.0, FRAMES, dither=dither, dither_step=DITHER_STEP, **stages)
 
 
-def check_case(logic, name, stages, optimum, phase):
-    release = RELEASE_FIRST + phase
-    frame = start_frame(release)
-    origin = 4 * frame
-    v1, v2 = streams(stages, frame)
-    model = lms.calibrate(v1[origin:], v2[origin:])
-    rows = logic.run(f"{name}/phase{phase}", v1, v2, release)
-
+def check_case(rows, run):
+    """Every check of one run: (code, cycles, missed check names)."""
+    release = run.release
+    origin = 4 * run.frame
     started = first_high(rows[:, 1])
     done = first_high(rows[:, 2])
     edges = None if done is None else done - release + 1
@@ -167,30 +229,26 @@ def check_case(logic, name, stages, optimum, phase):
         "start": started == origin,
         "cal_ticks": done == end,
         "cycles": cycles <= CYCLE_LIMIT,
-        "code": code == model.code,
-        "optimum": abs(code - optimum) <= CODE_TOLERANCE,
-        "trajectory": np.array_equal(rows[origin + update_ticks, 4], model.trajectory),
+        "code": code == run.model.code,
+        "optimum": abs(code - run.optimum) <= CODE_TOLERANCE,
+        "trajectory": np.array_equal(rows[origin + update_ticks, 4], run.model.trajectory),
         "held": bool(np.all(rows[end:, 4] == code)),
         "dither": dither_misses(rows, origin) == 0,
         "ready": first_high(rows[:, 3]) == done,
         "cal_low_after": bool(np.all(rows[end:, 1] == 0)),
     }
-    missed = [key for key, good in checks.items() if not good]
-    listed = (name, phase) in LISTED_MISSES and missed == ["optimum"]
-    verdict = ("listed miss: optimum" if listed
-               else "pass" if not missed else "miss: " + " ".join(missed))
-    print(f"case {name:16s} phase {phase}  rtl {code:3d}  model {model.code:3d}  "
-          f"optimum {optimum:3d}  cycles {cycles:4d}  {verdict}")
-    return (0 if listed else len(missed)), int(listed), cycles
+    return code, cycles, [key for key, good in checks.items() if not good]
 
 
-def check_load(logic, phase):
+def load_release(phase):
+    return RELEASE_FIRST + phase
+
+
+def check_load(rows, phase):
     """G_LOAD_EN high: the code at once, no CAL, no dither, READY 16 cycles on."""
-    release = RELEASE_FIRST + phase
+    release = load_release(phase)
     first_edge = release + 2
     ready_row = 4 * (start_frame(release) + 15)
-    v1, v2 = ideal.simulate(0.1, 24 + ready_row // 4)
-    rows = logic.run(f"load/phase{phase}", v1, v2, release, code=LOAD_CODE, load=True)
     checks = {
         "code": bool(np.all(rows[first_edge:, 4] == LOAD_CODE)),
         "cal_low": bool(np.all(rows[:, 1] == 0)),
@@ -199,7 +257,7 @@ def check_load(logic, phase):
         "dither_still": bool(np.all(rows[:, 0] == rows[0, 0])),
     }
     missed = [key for key, good in checks.items() if not good]
-    print(f"case {'load':16s} phase {phase}  g {int(rows[-1, 4]):3d}  "
+    print(f"load phase {phase}  g {int(rows[-1, 4]):3d}  "
           f"ready after {ready_row - release + 1} falls  "
           f"{'pass' if not missed else 'miss: ' + ' '.join(missed)}")
     return len(missed)
@@ -214,22 +272,64 @@ def main():
         workdir = pathlib.Path(tempfile.mkdtemp(prefix="lms_"))
     logic = Logic(workdir)
 
-    failures = 0
-    listed = 0
-    worst = 0
+    # streams, the bit-true copy's code and the queue
+    runs = []
     for name, stages in cases():
         optimum = best_code({key: value for key, value in stages.items() if key != "x1_start"})
-        for phase in PHASES:
-            missed, known, cycles = check_case(logic, name, stages, optimum, phase)
-            failures += missed
-            listed += known
-            worst = max(worst, cycles)
-    for phase in PHASES:
-        failures += check_load(logic, phase)
+        for frame in START_FRAMES:
+            release = release_for(frame)
+            v1, v2 = streams(stages, frame)
+            origin = 4 * frame
+            run = Run(name, frame, release, optimum, lms.calibrate(v1[origin:], v2[origin:]))
+            logic.add(run.name, v1, v2, release)
+            runs.append(run)
+    for phase in LOAD_PHASES:
+        release = load_release(phase)
+        v1, v2 = ideal.simulate(0.1, 24 + start_frame(release) + 15)
+        logic.add(f"load/phase{phase}", v1, v2, release, code=LOAD_CODE, load=True)
+    rows = logic.run()
 
+    # checks
+    failures = 0
+    worst = 0
+    codes = {}
+    listed = []
+    failed = []
+    for run in runs:
+        code, cycles, missed = check_case(rows[run.name], run)
+        codes.setdefault(run.case, []).append(code)
+        worst = max(worst, cycles)
+        if "optimum" in missed:
+            missed.remove("optimum")
+            listed.append((run, code))
+        if missed:
+            failures += len(missed)
+            failed.append((run, code, missed))
+
+    # spread of each case over the start frames
+    frames = f"{START_FRAMES[0]}..{START_FRAMES[-1]}"
+    print(f"{'case':24s}{'best':>6s}{'low':>6s}{'high':>6s}{'beyond':>8s}  code from frame {frames}")
+    optimum = {run.case: run.optimum for run in runs}
+    for case, landed in codes.items():
+        landed = np.array(landed)
+        beyond = int(np.sum(np.abs(landed - optimum[case]) > CODE_TOLERANCE))
+        print(f"{case:24s}{optimum[case]:6d}{landed.min():6d}{landed.max():6d}{beyond:8d}  "
+              + " ".join(f"{code:3d}" for code in landed))
+    for run, code in listed:
+        print(f"listed miss {run.name:32s} code {code:3d}  best {run.optimum:3d}  "
+              f"off {code - run.optimum:+d}")
+    for run, code, missed in failed:
+        print(f"miss {run.name:32s} rtl {code:3d}  model {run.model.code:3d}: {' '.join(missed)}")
+    for phase in LOAD_PHASES:
+        failures += check_load(rows[f"load/phase{phase}"], phase)
+
+    offsets = [abs(code - optimum[case]) for case, landed in codes.items() for code in landed]
     print(f"cal_ticks_model = {lms.CAL_TICKS}")
+    print(f"start_frames = {len(START_FRAMES)}")
+    print(f"runs = {len(runs)}")
+    print(f"worst_code_offset = {max(offsets)}")
     print(f"failures = {failures}")
-    print(f"listed_misses = {listed}")
+    print(f"listed_misses = {len(listed)}")
     print(f"cal_cycles = {worst}")
     return 0
 

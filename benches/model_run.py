@@ -4,12 +4,15 @@
 """Started by signoff as a command bench at one corner and sample.
 
 The block benches run first, through the corner's header and netlist, one
-ngspice process at a time, the stage-1 bench at the default tolerance and
-at reltol 1e-5. The model then calibrates g with the logic's LMS and sweeps
-a coherent sine over the levels of model.modulator.SWEEP_DBFS, each level as
-the mean noise power of several records. The peak is taken within the input
-range. Writes model_sweep.json, model_spectrum.npz and model_calibration.json
-in SIGNOFF_DIR for the datasheet's plots.
+ngspice process at a time, the stage-1 bench at the default tolerance alone
+(the stage1_tolerances run of benches/records.toml compares it with
+reltol 1e-5). The model then calibrates g with the logic's LMS from several
+start frames, keeps the first frame's code and sweeps a coherent sine over
+the levels of model.modulator.SWEEP_DBFS, each level as the mean noise power
+of several records. The peak is taken within the input range, and the
+landing of every start frame is judged by its SNDR there. Writes
+model_sweep.json, model_spectrum.npz and model_calibration.json in
+SIGNOFF_DIR for the datasheet's plots.
 """
 
 import json
@@ -21,6 +24,7 @@ import time
 
 import numpy as np
 
+from benches import block_figures
 from model import blocks, combiner, modulator, spectrum
 
 
@@ -53,16 +57,18 @@ def main():
     # ---------------------------------------------------------- block benches
     wall = time.monotonic()
     try:
-        params, figures = blocks.measure(header.read_text(), netlist, workdir / "blocks",
-                                         vdd=vdd, temp=temp, tight=True)
+        params, figures, kept = block_figures.measure(header.read_text(), netlist,
+                                                      workdir / "blocks", vdd=vdd, temp=temp)
     except (blocks.BenchError, OSError) as error:
         raise SystemExit(f"model: {error}")
     params.noise_seed = modulator.run_seed(corner, sample)
     _, bench_cpu = cpu_seconds()
 
     # ---------------------------------------------------------- calibration
-    result = modulator.calibration(params)
+    results = modulator.calibration(params)
+    result = results[0]
     code = int(result.code)
+    landed = [int(start.code) for start in results]
 
     # ---------------------------------------------------------- sweep
     sweep = modulator.sweep(params, code)
@@ -73,6 +79,8 @@ def main():
     harmonics = {order: 10 * np.log10(np.mean([10 ** (ratio[order] / 10) for ratio in ratios]))
                  for order in spectrum.HARMONICS}
     best_code, best_sndr = sweep.best_code(peak)
+    worst_sndr, worst_code = min((sweep.sndr_at(peak, landing), landing)
+                                 for landing in sorted(set(landed)))
 
     # what noise alone puts in a harmonic's main lobe, for scale
     lobe = 2 * spectrum.SIGNAL_HALF_WIDTH + 1
@@ -90,6 +98,15 @@ def main():
     print(f"peak_best_code = {best_code}")
     print(f"peak_best_sndr_db = {best_sndr:.2f}")
     print(f"cal_code_offset = {code - best_code}")
+    # every start frame's landing against the best code at the peak level
+    print(f"cal_start_frames = {len(landed)}")
+    for frame, landing in enumerate(landed):
+        print(f"cal_code_frame{frame} = {landing}")
+    print(f"cal_code_low = {min(landed)}")
+    print(f"cal_code_high = {max(landed)}")
+    print(f"cal_worst_code = {worst_code}")
+    print(f"cal_worst_offset = {max(abs(landing - best_code) for landing in landed)}")
+    print(f"cal_loss_db = {best_sndr - worst_sndr:.3f}")
     print(f"noise_seed = {params.noise_seed}")
     print(f"sweep_records = {sweep.words.shape[1]}")
     print(f"sweep_record_cycles = {sweep.cycles}")
@@ -131,7 +148,7 @@ def main():
         "records": int(sweep.words.shape[1]), "signal_bin": sweep.signal_bin,
         "noise_seed": params.noise_seed}, indent=1) + "\n")
     (workdir / "model_calibration.json").write_text(json.dumps({
-        "code": code, "cycles": int(result.cycles),
+        "code": code, "cycles": int(result.cycles), "start_frame_codes": landed,
         "trajectory": [int(value) for value in result.trajectory]}, indent=1) + "\n")
 
     missing = [name for name in ("model_spectrum.npz", "model_sweep.json",
@@ -140,6 +157,7 @@ def main():
         raise SystemExit(f"model: figures or files missing: {missing}")
     model_cpu, _ = cpu_seconds()
     print(f"bench_cpu_s = {bench_cpu:.1f}")
+    print(f"block_figures_kept = {int(kept)}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"model_wall_s = {time.monotonic() - wall:.1f}")
 

@@ -5,14 +5,18 @@
 
 The block benches run with the recorded run's own header and netlist (tt,
 ota1 and int1 extracted), in build/model_vs_sine. The model runs without
-noise, as the transient had none. A third column runs the model with the
-stage-1 update that a least-squares fit finds in the recorded x1, which
-tells a stage-1 effect from a stage-2 one, and a fourth adds what that fit
-leaves over, cycle by cycle. The stage-1 bench runs once more with the
-recorded run's integration options. The gap is taken against the model's
-mean over thirteen stage-1 DAC gains within 3e-4 of the measured one.
+amplifier noise and kT/C, as the transient had none. A third column runs
+the model with the stage-1 update that a least-squares fit finds in the
+recorded x1, which tells a stage-1 effect from a stage-2 one, and a fourth
+adds what that fit leaves over, cycle by cycle. The stage-1 bench runs once
+more with the recorded run's integration options. One gap is taken against
+the model's mean over thirteen stage-1 DAC gains within 3e-4 of the
+measured one, and another against the model with the stage-1 bench's white
+residual on, as the mean of several seeds. --record sets the folder of the
+recorded run.
 """
 
+import argparse
 import dataclasses
 import pathlib
 import sys
@@ -27,6 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build/signoff/records.sim.sine_run/spec/sine_run/tt"
 WORKDIR = ROOT / "build/model_vs_sine"
 SPREAD_STEPS = np.linspace(-3e-4, 3e-4, 13)
+RESIDUAL_SEEDS = tuple(range(1, 9))
 
 
 def figures(v1, v2, code, discard, signal_bin, cycles):
@@ -38,6 +43,19 @@ def figures(v1, v2, code, discard, signal_bin, cycles):
         "best_code": best,
         "sndr_v1_db": spectrum.sndr_db(np.asarray(v1[discard:], dtype=float), signal_bin),
         "harmonics": spectrum.harmonics(y, signal_bin, cycles),
+    }
+
+
+def mean_figures(runs):
+    """Means of seeded runs' figures, harmonics over their powers, the commonest best code."""
+    orders = runs[0]["harmonics"]
+    return {
+        "sndr_db": float(np.mean([run["sndr_db"] for run in runs])),
+        "sndr_best_db": float(np.mean([run["sndr_best_db"] for run in runs])),
+        "best_code": int(np.bincount([run["best_code"] for run in runs]).argmax()),
+        "sndr_v1_db": float(np.mean([run["sndr_v1_db"] for run in runs])),
+        "harmonics": {order: 10 * np.log10(np.mean([10 ** (run["harmonics"][order] / 10)
+                                                    for run in runs])) for order in orders},
     }
 
 
@@ -84,9 +102,10 @@ def main(folder=RECORD, workdir=WORKDIR):
         raise SystemExit(f"model_vs_sine: {error}")
     params.noise1_fs = 0.0
     params.noise2_fs = 0.0
-    params.stage1_residual_fs = 0.0
     params.x1_start_fs = 0.0
     params.x2_start_fs = 0.0
+    residual_fs = params.stage1_residual_fs
+    params.stage1_residual_fs = 0.0
 
     # the recorded run's own stage-1 update, in place of the benches' one
     a, b, c, k = stage1_fit(record["x1"][::4], record["v1"][::4].astype(float), u,
@@ -112,12 +131,17 @@ def main(folder=RECORD, workdir=WORKDIR):
                                      tmax=f"{sine_run.top_dc.TMAX:g}")
 
     tone = (signal_bin, cycles)
+    seeded = []
+    for seed in RESIDUAL_SEEDS:
+        residual_on = dataclasses.replace(params, stage1_residual_fs=residual_fs, noise_seed=seed)
+        seeded.append(figures(*simulate(u, total, residual_on), code, discard, *tone))
     columns = {
         "transistors": figures(record["v1"], record["v2"], code, discard, *tone),
         "model": figures(*simulate(u, total, params), code, discard, *tone),
         "model_recorded_stage1": figures(*simulate(u, total, fitted), code, discard, *tone),
         "model_recorded_residual": figures(*simulate(u, total, fitted, stage1_error=residual),
                                            code, discard, *tone),
+        "model_bench_residual": mean_figures(seeded),
     }
     print(f"code = {code}")
     print(f"cycles = {cycles}")
@@ -132,6 +156,8 @@ def main(folder=RECORD, workdir=WORKDIR):
     print(f"bench_stage1_b = {bench['stage1_fit_b']:.5f}")
     print(f"bench_stage1_c = {bench['stage1_fit_c']:.5f}")
     print(f"bench_stage1_k_fs = {bench['stage1_fit_k_fs']:.3e}")
+    print(f"bench_stage1_white_fs = {residual_fs:.3e}")
+    print(f"model_stage1_pole = {params.stage1_pole:.5f}")
     print(f"recorded_options = {options}")
     for key in ("a", "b", "c", "k_fs", "rms_fs"):
         print(f"bench_stage1_{key}_recorded_options = {recorded_options['stage1_fit_' + key]:.5g}")
@@ -166,6 +192,20 @@ def main(folder=RECORD, workdir=WORKDIR):
     gap = float(np.mean(spread)) - columns["transistors"]["sndr_db"]
     print(f"gap_db = {gap:.2f}")
 
+    # the bench's white residual on, noise off, one record a seed
+    values = [run["sndr_db"] for run in seeded]
+    print(f"model_residual_seeds = {len(values)}")
+    print(f"model_residual_mean_db = {np.mean(values):.2f}")
+    print(f"model_residual_std_db = {np.std(values, ddof=1):.2f}")
+    print(f"model_residual_min_db = {min(values):.2f}")
+    print(f"model_residual_max_db = {max(values):.2f}")
+    gap = float(np.mean(values)) - columns["transistors"]["sndr_db"]
+    print(f"gap_residual_db = {gap:.2f}")
+
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    parser = argparse.ArgumentParser(description="The model against the recorded sine run.")
+    parser.add_argument("--record", default=RECORD, help="folder of the recorded sine run")
+    parser.add_argument("--workdir", default=WORKDIR, help="folder of the block benches")
+    arguments = parser.parse_args()
+    sys.exit(main(arguments.record, arguments.workdir))

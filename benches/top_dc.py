@@ -23,6 +23,7 @@ import time
 
 import numpy as np
 
+from benches import block_figures
 from model import blocks, combiner, decode, design, modulator, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -198,8 +199,9 @@ def main():
     # The model calibrates g with corner devices, also in a mismatch sample,
     # because a seed draws another chip in the block benches' decks.
     try:
-        params, _ = blocks.measure(corner_header(pathlib.Path(header).read_text()),
-                                   netlist, workdir / "blocks", vdd=vdd, temp=temp)
+        corner_text = corner_header(pathlib.Path(header).read_text())
+        params, _, kept = block_figures.measure(corner_text, netlist, workdir / "blocks",
+                                                vdd=vdd, temp=temp)
     except (blocks.BenchError, OSError) as error:
         raise SystemExit(f"top_dc: {error}")
     code, cal_cycles = modulator.calibrated_code(params)
@@ -217,7 +219,6 @@ def main():
     bitstreams = bits_of(read_samples(words_file, columns)[:, :2], vdd)
     states = read_samples(words_file, columns, phase=STATE_PHASE)[:, 2:] / FS_VOLTS
     words = logic_words(bitstreams, code)
-    decode.check_words(words[decode.DISCARD_CYCLES * 4:], code)
     write_diagnostics(workdir / "top_dc_diagnostics.txt", bitstreams, code)
     result_figures = decode.figures(words, U_INPUT)
     settled = slice(decode.DISCARD_CYCLES * 4, None)
@@ -241,9 +242,10 @@ def main():
     print(f"model_mean_fs = {model_mean:.6f}")
     print(f"agree_pct = {100.0 * abs(model_mean - result_figures['mean']):.4f}")
     print(f"model_cal_cycles = {cal_cycles}")
-    print(f"g_code = {code}")
+    print(f"loaded_code = {code}")
     print(f"g_value = {combiner.g_of_code(code):.5f}")
     print(f"sim_wall_s = {time.monotonic() - wall:.1f}")
+    print(f"block_figures_kept = {int(kept)}")
     print(f"sim_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

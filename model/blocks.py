@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
 # blocks.py : block benches that set the modulator's parameters
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
+import os
 import pathlib
 import re
+import resource
 import subprocess
+import sys
 
 import numpy as np
 
@@ -40,6 +44,9 @@ STAGE1_OPTIONS = "method=gear"
 STAGE1_TIGHT_OPTIONS = "method=gear reltol=1e-5 klu"
 STAGE1_TMAX = "100n"
 RESIDUAL_T_MIN = 3.0        # a residual term is kept where its t statistic reaches this
+POLE_ITERATIONS = 2
+MIM_SMALL_UM = 4.6          # lone MIM units of the caps bench, square
+MIM_LARGE_UM = 20.0
 CMP_ITERATIONS = 9
 CMP_TMAX = "100p"
 AMP_SWEEP = (-1.0, 1.0, 0.02)
@@ -161,11 +168,18 @@ def transfer(swing, error, name):
 
 # ---------------------------------------------------------------- capacitors
 def capacitors(workdir, includes, vdd):
-    text = render("caps", dict(includes, VDD=vdd))
+    text = render("caps", dict(includes, VDD=vdd, MIM_SMALL=MIM_SMALL_UM, MIM_LARGE=MIM_LARGE_UM))
     output = run_deck(workdir, "caps", text)
     names = ["b1_a", "b1_b", "b1_diff", "cs2_ci2_a", "cs2_ci2_b", "cs2_ci2_diff",
-             "cd2_ci2_a", "cd2_ci2_b"]
-    return read_figures(output, names, "caps")
+             "cd2_ci2_a", "cd2_ci2_b", "mim_small_f", "mim_large_f"]
+    figures = read_figures(output, names, "caps")
+    density, edge = design.mim_density(MIM_SMALL_UM, figures["mim_small_f"],
+                                       MIM_LARGE_UM, figures["mim_large_f"])
+    if not (1e-15 < density < 3e-15 and -1.0 < edge < 1.0):
+        raise BenchError(f"caps: MIM density {density:.4g} F/um2 and edge {edge:.4g} um "
+                         "are not the kit's")
+    figures.update(mim_farad_per_um2=density, mim_dw_um=edge)
+    return figures
 
 
 # ---------------------------------------------------------------- top plates
@@ -205,7 +219,7 @@ def _cell_lines(netlist_text, cell):
     return lines
 
 
-def top_plates(netlist_text, cell):
+def top_plates(netlist_text, cell, farad_per_um2, dw_um):
     """Sampling capacitance and top-plate parasitic of each side of a cell, in farad.
 
     A top plate is a MIM plate that a switch ties to VCMI. Its own bottom
@@ -213,6 +227,7 @@ def top_plates(netlist_text, cell):
     parasitic: the first is the capacitor itself, and the charge on the
     second returns the next phase. A coupling to the far summing node counts
     twice, because that node moves against this one by the same noise.
+    MIM capacitance is taken at the density and edge growth of the corner.
     """
     lines = _cell_lines(netlist_text, cell)
     plates, switches, wires = {}, {}, []
@@ -223,10 +238,10 @@ def top_plates(netlist_text, cell):
             length = re.search(r"\bl=(\S+)", line)
             if not width or not length:
                 raise BenchError(f"{cell}: a MIM capacitor without w or l: {line}")
-            area = ((float(width.group(1)) + design.MIM_DW_UM)
-                    * (float(length.group(1)) + design.MIM_DW_UM))
+            value = design.mim_farad(float(width.group(1)), float(length.group(1)),
+                                     farad_per_um2, dw_um)
             for one, other in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
-                plates.setdefault(one, []).append((other, area * design.MIM_FARAD_PER_UM2))
+                plates.setdefault(one, []).append((other, value))
         elif tokens[0].startswith("x") and "fet" in line and len(tokens) > 5:
             for one, other in ((tokens[1], tokens[3]), (tokens[3], tokens[1])):
                 switches.setdefault(one, set()).add(other)
@@ -258,12 +273,18 @@ def top_plates(netlist_text, cell):
     return sides
 
 
-def parasitics(netlist_path):
-    """Top-plate figures of both stages, the mean of the two sides."""
+def parasitics(netlist_path, caps):
+    """Top-plate figures of both stages, the mean of the two sides.
+
+    caps holds the MIM density and edge growth that the caps bench measured
+    at the run's corner.
+    """
+    if "mim_farad_per_um2" not in caps or "mim_dw_um" not in caps:
+        raise BenchError("caps: no MIM density at the corner, so no top-plate figures")
     text = pathlib.Path(netlist_path).read_text()
     figures = {}
     for name, cell in (("cs1", "antrate_int1"), ("cs2", "antrate_int2")):
-        sides = top_plates(text, cell)
+        sides = top_plates(text, cell, caps["mim_farad_per_um2"], caps["mim_dw_um"])
         figures[f"{name}_top_sampling_f"] = float(np.mean([side["sampling_f"] for side in sides]))
         figures[f"{name}_top_parasitic_f"] = float(np.mean([side["parasitic_f"] for side in sides]))
     return figures
@@ -327,12 +348,13 @@ def stage1(workdir, includes, vdd, options=STAGE1_OPTIONS, name="stage1",
     return {f"{prefix}_{key}": value for key, value in stage1_fit(x1, u, v1).items()}
 
 
-def stage1_fit(x1, u, v1, first=STAGE1_FIRST, t_min=RESIDUAL_T_MIN):
+def stage1_fit(x1, u, v1, first=STAGE1_FIRST, t_min=RESIDUAL_T_MIN, terms=None):
     """x1(n+1) = a x1(n) + b u(n) - c v1(n) + k, and what it leaves.
 
     x1 holds one more value than u and v1. Terms in (u - v1)^2 and (u - v1)^3
-    join the fit where their t statistic reaches t_min; the rest is white,
-    its rms taken over the degrees of freedom left.
+    join the fit where their t statistic reaches t_min, or exactly those
+    named in terms; the rest is white, its rms taken over the degrees of
+    freedom left.
     """
     x1 = np.asarray(x1, dtype=float)
     u = np.asarray(u, dtype=float)
@@ -345,7 +367,7 @@ def stage1_fit(x1, u, v1, first=STAGE1_FIRST, t_min=RESIDUAL_T_MIN):
 
     step = u[first:] - v1[first:]
     extra = {"square": step**2, "cube": step**3}
-    kept = list(extra)
+    kept = list(extra) if terms is None else list(terms)
     while True:
         matrix = np.column_stack([linear] + [extra[name] for name in kept])
         solution, *_ = np.linalg.lstsq(matrix, following, rcond=None)
@@ -354,7 +376,7 @@ def stage1_fit(x1, u, v1, first=STAGE1_FIRST, t_min=RESIDUAL_T_MIN):
         if freedom <= 0:
             raise BenchError(f"stage1: {len(following)} steps leave no freedom for the fit")
         sigma = float(np.sqrt(rest @ rest / freedom))
-        if not kept:
+        if not kept or terms is not None:
             break
         errors = sigma * np.sqrt(np.diag(np.linalg.pinv(matrix.T @ matrix)))
         t_values = np.abs(solution[4:]) / np.maximum(errors[4:], 1e-300)
@@ -382,53 +404,50 @@ def stage2(workdir, includes):
 
 
 # ---------------------------------------------------------------- all
-def measure(header_text, netlist_path, workdir, vdd=1.8, temp=27.0, tight=False):
-    """Run every block bench in workdir; return (Parameters, figures).
-
-    With tight, the stage-1 bench runs once more at reltol 1e-5, and the
-    model takes that fit.
-    """
+def measure(header_text, netlist_path, workdir, vdd=1.8, temp=27.0):
+    """Run every block bench in workdir; return (Parameters, figures)."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "model_header.spice"
     header.write_text(header_text)
     includes = {"HEADER": header.resolve(), "NETLIST": pathlib.Path(netlist_path).resolve()}
 
-    figures = parasitics(netlist_path)
+    caps = capacitors(workdir, includes, vdd)
+    figures = parasitics(netlist_path, caps)
     figures.update(amplifiers(workdir, includes))
-    figures.update(capacitors(workdir, includes, vdd))
+    figures.update(caps)
     figures.update(comparators(workdir, includes))
     figures.update(stage2(workdir, includes))
     figures.update(stage1(workdir, includes, vdd))
-    if tight:
-        figures.update(stage1(workdir, includes, vdd, options=STAGE1_TIGHT_OPTIONS,
-                              name="stage1_tight", prefix="stage1_tight_fit"))
     return parameters(figures, temp), figures
 
 
 def noise_terms(figures, temp=27.0):
     """Sampled noise of each stage, rms in FS at its input, with its parts.
 
-    kT/C counts both phases and sides. Each amplifier's .noise is taken as
-    sampled at the end of its integrating phase and referred to the stage
-    input through the sampling capacitors' top plate, with its part in the
-    SNDR's band spread white over fs1 / 2.
+    kT/C counts both phases and sides: the whole top-plate node samples
+    kT (Cs + Ctop) and Cs alone refers it to the stage input, with Cs at the
+    corner's MIM density. Each amplifier's .noise is taken as sampled at the
+    end of its integrating phase and referred to the stage input through the
+    same top plate, with its part in the SNDR's band spread white over
+    fs1 / 2.
     """
     kt = BOLTZMANN * (temp + 273.15)
     spread = (FS1 / 2) / (figures["noise_band_high_hz"] - figures["noise_band_low_hz"])
 
     cs1 = figures["cs1_top_sampling_f"]
-    refer1 = (1.0 + figures["cs1_top_parasitic_f"] / cs1) ** 2
-    ktc1 = 4 * kt / cs1
+    top1 = cs1 + figures["cs1_top_parasitic_f"]
+    refer1 = (top1 / cs1) ** 2
+    ktc1 = 4 * kt * top1 / cs1**2
     sampled1 = (figures["ota1_out_noise_v"] * BETA1) ** 2 * refer1
     band1 = spread * figures["ota1_in_noise_band_v"] ** 2 * refer1
 
     # stage 2 holds Cs2 and Cd2 on one top plate and is read at Cs2 / Cd2
     cs2_over_cd2 = figures["cs2_ci2_diff"] / (0.5 * (figures["cd2_ci2_a"] + figures["cd2_ci2_b"]))
-    top2 = figures["cs2_top_sampling_f"]
-    cs2 = top2 * cs2_over_cd2 / (1.0 + cs2_over_cd2)
-    refer2 = ((top2 + figures["cs2_top_parasitic_f"]) / cs2) ** 2
-    ktc2 = 4 * kt / cs2
+    cs2 = figures["cs2_top_sampling_f"] * cs2_over_cd2 / (1.0 + cs2_over_cd2)
+    top2 = figures["cs2_top_sampling_f"] + figures["cs2_top_parasitic_f"]
+    refer2 = (top2 / cs2) ** 2
+    ktc2 = 4 * kt * top2 / cs2**2
     sampled2 = (figures["ota2_out_noise_v"] * BETA2) ** 2 * refer2
 
     return {
@@ -451,7 +470,7 @@ def parameters(figures, temp=27.0):
     cs2_over_ci2 = figures["cs2_ci2_diff"]
     ota1 = tuple(figures[f"ota1_error_{index}"] for index in range(ERROR_DEGREE + 1))
     ota2 = tuple(figures[f"ota2_error_{index}"] for index in range(ERROR_DEGREE + 1))
-    fit = "stage1_tight_fit" if "stage1_tight_fit_b" in figures else "stage1_fit"
+    fit = "stage1_fit"
 
     # Stage 1's fitted gains hold the finite-gain loss that the model applies
     # apart, so it is taken out before the rest counts as settling.
@@ -463,7 +482,7 @@ def parameters(figures, temp=27.0):
 
     swing1 = figures["ota1_swing_fs"]
     swing2 = figures["ota2_swing_fs"]
-    return Parameters(
+    params = Parameters(
         b1_side_a=figures["b1_a"],
         b1_side_b=figures["b1_b"],
         b1_coupling=b1 / (0.5 * (figures["b1_a"] + figures["b1_b"])) - 1.0,
@@ -493,3 +512,67 @@ def parameters(figures, temp=27.0):
         x1_start_fs=swing1,
         x2_start_fs=swing2,
     )
+    params.stage1_pole = carried_pole(params, figures[f"{fit}_a"])
+    return params
+
+
+def carried_pole(params, fitted_a, cycles=STAGE1_CYCLES):
+    """The stage-1 pole that gives the model's own update the bench's fitted a.
+
+    The model's stage 1 is stepped on the bench's input and decisions and
+    fitted as the bench is, so that the leak which ota1's error polynomial
+    adds over that swing stays out of the pole.
+    """
+    u, v1 = stage1_pattern(cycles)
+    trial = dataclasses.replace(params, stage1_pole=fitted_a)
+    terms = [name for name in ("square", "cube") if getattr(params, f"stage1_residual_{name}")]
+    for _ in range(POLE_ITERATIONS):
+        x1 = modulator.stage1_states(trial, u, v1)
+        trial.stage1_pole += fitted_a - stage1_fit(x1, u, v1, terms=terms)["a"]
+    return trial.stage1_pole
+
+
+# ---------------------------------------------------------------- tolerance record
+def tolerance_record():
+    """The stage-1 bench at the default tolerance and at reltol 1e-5, side by side.
+
+    Started by signoff as a command bench of benches/records.toml. The model
+    takes the fit at the default tolerance alone.
+    """
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"blocks: {', '.join(missing)} not set; run it through signoff")
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "blocks"
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "model_header.spice"
+    header.write_text(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    includes = {"HEADER": header.resolve(),
+                "NETLIST": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()}
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    fits, seconds = {}, {}
+    for prefix, options in (("stage1_fit", STAGE1_OPTIONS),
+                            ("stage1_tight_fit", STAGE1_TIGHT_OPTIONS)):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            fits.update(stage1(workdir, includes, vdd, options=options,
+                               name=prefix.replace("_fit", ""), prefix=prefix))
+        except BenchError as error:
+            raise SystemExit(f"blocks: {error}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds[prefix] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    for name, value in fits.items():
+        print(f"{name} = {value:.7g}")
+    for key in ("a", "b", "c", "k_fs"):
+        difference = fits[f"stage1_tight_fit_{key}"] - fits[f"stage1_fit_{key}"]
+        print(f"stage1_tolerance_{key}_diff = {difference:.3e}")
+    print(f"stage1_tolerance_white_ratio = "
+          f"{fits['stage1_tight_fit_white_fs'] / fits['stage1_fit_white_fs']:.4f}")
+    for prefix, value in seconds.items():
+        print(f"{prefix}_cpu_s = {value:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(tolerance_record())

@@ -1,13 +1,26 @@
 # ----------------------------------------------------------------------------
 # design.py : capacitor sizes of the circuit and the nominal g
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 from model import combiner, ideal
 
-# cap_mim_m3_1 at the typical corner
+# cap_mim_m3_1 at the typical corner; the caps bench measures both at the
+# run's own corner (1.78 fF/um2 and 0.055 um at cap low, 2.23 fF/um2 and
+# 0.245 um at cap high)
 MIM_FARAD_PER_UM2 = 2e-15
 MIM_DW_UM = 0.15
+
+
+def mim_farad(w_um, l_um, farad_per_um2=MIM_FARAD_PER_UM2, dw_um=MIM_DW_UM):
+    return farad_per_um2 * (w_um + dw_um) * (l_um + dw_um)
+
+
+def mim_density(small_um, small_f, large_um, large_f):
+    """Density and edge growth of cap_mim_m3_1 from two square units of known size."""
+    root = (math.sqrt(large_f) - math.sqrt(small_f)) / (large_um - small_um)
+    return root**2, math.sqrt(large_f) / root - large_um
 
 
 @dataclass(frozen=True)
@@ -18,7 +31,7 @@ class CapArray:
 
     @property
     def farad(self):
-        return self.units * MIM_FARAD_PER_UM2 * (self.w_um + MIM_DW_UM) * (self.l_um + MIM_DW_UM)
+        return self.units * mim_farad(self.w_um, self.l_um)
 
 
 # one side of each differential array

@@ -37,7 +37,8 @@ class Parameters:
     track_error: float = 0.0
 
     # weight of x1 in its own update, 1 for a lossless integrator; the leak
-    # from ota1's gain comes on top
+    # from ota1's gain comes on top, so the stage-1 bench's fitted a is this
+    # pole less that leak
     stage1_pole: float = 1.0
     # what the stage-1 bench's linear fit leaves: terms in (u - v1)^2 and
     # (u - v1)^3, and a white rest, all in FS of x1 a frame
@@ -120,6 +121,36 @@ def _leak(x_old, x_new, coefficients, parasitic, input_ratio):
             - _polynomial(coefficients, x_new) * (1.0 + input_ratio + parasitic))
 
 
+def stage1_next(params, x1, u, decision, errors=()):
+    """x1 of the next frame from this frame's x1, input and decision.
+
+    errors are added to the step in turn, ahead of ota1's finite-gain leak.
+    """
+    b1 = params.b1
+    x1_next = params.stage1_pole * x1 + b1 * ((1.0 - params.settle1_input)
+                                              * (u + params.stage1_offset_fs)
+                                              - (1.0 - params.settle1_dac) * decision)
+    square, cube = params.stage1_residual_square, params.stage1_residual_cube
+    if square or cube:
+        step = u - decision
+        x1_next = x1_next + step * step * (square + cube * step)
+    for error in errors:
+        x1_next = x1_next + error
+    if any(params.ota1_error):
+        x1_next = x1_next + _leak(x1, x1_next, params.ota1_error, params.sum1_parasitic, b1)
+    clip = params.swing1_fs
+    return np.clip(x1_next, -clip, clip) if clip < INF else x1_next
+
+
+def stage1_states(params, u, v1, x1_start=0.0):
+    """x1 of stage 1 alone, its decisions given, without noise; one value more than u."""
+    x1 = np.empty(len(u) + 1)
+    x1[0] = x1_start
+    for n in range(len(u)):
+        x1[n + 1] = stage1_next(params, x1[n], u[n], v1[n])
+    return x1
+
+
 def simulate(u, frames, params=None, dither=None, states=False, stage1_error=None):
     """Return (v1, v2) as +-1 arrays of 4 * frames fs2 ticks.
 
@@ -150,28 +181,19 @@ def simulate(u, frames, params=None, dither=None, states=False, stage1_error=Non
     x1_record = np.empty((runs, ticks)) if states else None
     x2_record = np.empty((runs, ticks)) if states else None
 
-    b1 = params.b1
     cs2_over_cd2 = params.cs2_over_cd2
     cd2_over_ci2 = params.cd2_over_ci2
     read_gain = params.read_gains()
-    input_gain1 = 1.0 - params.settle1_input
-    dac_gain1 = 1.0 - params.settle1_dac
     read_gain2 = 1.0 - params.settle2_read
     dac_gain2 = 1.0 - params.settle2_dac
-    offset1 = params.stage1_offset_fs
-    pole1 = params.stage1_pole
     threshold1 = params.cmp1_offset_fs
     threshold2 = params.cmp2_offset_fs
-    leak1 = any(params.ota1_error)
     leak2 = any(params.ota2_error)
     input_ratio2 = cd2_over_ci2 * (1.0 + cs2_over_cd2)
-    clip1 = params.swing1_fs
     clip2 = params.swing2_fs
     rng = np.random.default_rng(params.noise_seed)
-    noise1 = np.hypot(b1 * params.noise1_fs, params.stage1_residual_fs)
+    noise1 = np.hypot(params.b1 * params.noise1_fs, params.stage1_residual_fs)
     noise2 = params.noise2_fs
-    square1 = params.stage1_residual_square
-    cube1 = params.stage1_residual_cube
 
     x1 = np.full(runs, float(params.x1_start_fs))
     x2 = np.full(runs, float(params.x2_start_fs))
@@ -206,18 +228,12 @@ def simulate(u, frames, params=None, dither=None, states=False, stage1_error=Non
             x2 = np.clip(x2_next, -clip2, clip2) if clip2 < INF else x2_next
         previous = held
 
-        x1_next = pole1 * x1 + b1 * (input_gain1 * (u[:, n] + offset1) - dac_gain1 * decision1)
-        if square1 or cube1:
-            step = u[:, n] - decision1
-            x1_next = x1_next + step * step * (square1 + cube1 * step)
+        errors = []
         if stage1_error is not None:
-            x1_next = x1_next + stage1_error[n]
+            errors.append(stage1_error[n])
         if noise1:
-            x1_next = x1_next + noise1 * rng.standard_normal(runs)
-        if leak1:
-            x1_next = x1_next + _leak(x1, x1_next, params.ota1_error,
-                                      params.sum1_parasitic, b1)
-        x1 = np.clip(x1_next, -clip1, clip1) if clip1 < INF else x1_next
+            errors.append(noise1 * rng.standard_normal(runs))
+        x1 = stage1_next(params, x1, u[:, n], decision1, errors)
 
     if single:
         v1, v2 = v1[0], v2[0]
@@ -238,6 +254,9 @@ RECORDS = 8
 SIGNAL_BIN = 11
 INPUT_RANGE_FS = 0.9
 SWEEP_DBFS = (-40.0, -20.0, -10.0, -6.0, -4.0, -3.0, -2.0, -1.5, -0.92)
+# The logic starts its count at a CLK1 edge, so the frame of the reset's
+# release is all that moves the calibrated code.
+CAL_START_FRAMES = 8
 
 
 def run_seed(corner, sample):
@@ -246,19 +265,41 @@ def run_seed(corner, sample):
     return int.from_bytes(digest[:4], "little")
 
 
-def calibration(params):
-    """The LMS on the model's CAL run: input shorted, dither on, from power-up."""
+def calibration(params, start_frames=CAL_START_FRAMES):
+    """The LMS on the model's CAL run, input shorted and dither on: a result a start frame.
+
+    Start frame f idles f fs1 cycles from power-up with the dither pair on
+    VCM before tick 0, so that only the state in which the sequence starts
+    moves. Frame 0 runs alone, so that its noise draw, and with it the code
+    that the transistor benches load, stays that of a single run. The later
+    frames run side by side, each with its own dither column.
+    """
     from model import lms
     frames = -(-lms.CAL_TICKS // N_RATE)
-    dither = np.asarray(lms.dither_bits(frames), dtype=float)
+    bits = np.asarray(lms.dither_bits(frames), dtype=float)
     # cycle 0 is strobed before CAL rises, with the dither pair on VCM
-    dither[0] = 0.0
-    v1, v2 = simulate(0.0, frames, params, dither=dither)
-    return lms.calibrate(v1.astype(int), v2.astype(int))
+    bits[0] = 0.0
+    v1, v2 = simulate(0.0, frames, params, dither=bits)
+    results = [lms.calibrate(v1.astype(int), v2.astype(int))]
+
+    later = np.arange(1, start_frames)
+    if later.size:
+        total = frames + later[-1]
+        # simulate takes the dither a frame at a time, so a row of columns
+        # gives each run its own
+        dither = np.zeros((total, later.size))
+        for column, start in enumerate(later):
+            dither[start:start + frames, column] = bits
+        v1, v2 = simulate(np.zeros((later.size, total)), total, params, dither=dither)
+        for row, start in enumerate(later):
+            ticks = slice(N_RATE * start, None)
+            results.append(lms.calibrate(v1[row, ticks].astype(int), v2[row, ticks].astype(int)))
+    return results
 
 
 def calibrated_code(params):
-    result = calibration(params)
+    """The code and cycles from the first start frame, as the logic would set them."""
+    result = calibration(params, start_frames=1)[0]
     return int(result.code), int(result.cycles)
 
 

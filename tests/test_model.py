@@ -22,7 +22,7 @@ def nominal_figures():
         "cd2_ci2_a": 0.5, "cd2_ci2_b": 0.5,
         "r_1": 0.9, "r_2": 0.9, "r_3": 0.9, "r_4": 0.9,
         "gain": 0.45, "dac_gain": 0.5, "track_err_pct": 0.0,
-        "stage1_fit_b": 0.5, "stage1_fit_c": 0.5, "stage1_fit_k_fs": 0.0,
+        "stage1_fit_a": 1.0, "stage1_fit_b": 0.5, "stage1_fit_c": 0.5, "stage1_fit_k_fs": 0.0,
         "stage1_fit_square": 0.0, "stage1_fit_cube": 0.0, "stage1_fit_white_fs": 0.0,
         "ota1_out_noise_v": 0.0, "ota1_in_noise_band_v": 0.0, "ota2_out_noise_v": 0.0,
         "noise_band_low_hz": 62.5, "noise_band_high_hz": 2000.0,
@@ -105,6 +105,7 @@ def test_nominal_figures_give_ideal_ratios():
     assert params.dither_step_fs == pytest.approx(0.375)
     assert params.settle2_read == pytest.approx(0.0, abs=1e-12)
     assert params.stage1_offset_fs == 0.0
+    assert params.stage1_pole == pytest.approx(1.0, abs=1e-12)
 
 
 # ------------------------------------------------------------ noise referral
@@ -118,7 +119,6 @@ def test_ota1_noise_is_referred_through_the_top_plate(parasitic, ratio):
                    ota1_in_noise_band_v=10e-6)
     terms = blocks.noise_terms(figures, temp=26.85)
     assert terms["noise1_refer"] == pytest.approx(ratio**2)
-    assert terms["noise1_ktc_fs"] == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300 / 500e-15) / 0.8)
     assert terms["noise1_amp_sampled_fs"] == pytest.approx(200e-6 * blocks.BETA1 * ratio / 0.8)
     spread = 128e3 / (2000 - 62.5)
     assert terms["noise1_amp_band_fs"] == pytest.approx(10e-6 * np.sqrt(spread) * ratio / 0.8)
@@ -127,13 +127,67 @@ def test_ota1_noise_is_referred_through_the_top_plate(parasitic, ratio):
     assert blocks.parameters(figures, temp=26.85).noise1_fs == pytest.approx(total)
 
 
+def int1_netlist(parasitic_ff):
+    """Five Cs1 units a side, each top plate with its wiring to ground."""
+    lines = [".subckt antrate_int1 inp sump sumn vcmi vssa p1e p2e"]
+    for side, summing in (("a", "sumn"), ("b", "sump")):
+        lines += [f"xs{side}{unit} t{side} b{side} sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07"
+                  for unit in range(5)]
+        lines += [f"xp{side} t{side} p1e vcmi vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+                  f"xq{side} t{side} p2e {summing} vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+                  f"cw{side} t{side} vssa {parasitic_ff}f"]
+    return "\n".join(lines + [".ends antrate_int1"])
+
+
+# Hand calculation at 300 K, 4kT (Cs1 + Ctop) / Cs1^2 over 0.8 V: at the
+# typical density (2.0 fF/um2, edge 0.15 um) Cs1 is 5 x 2.0 x 7.22^2 =
+# 521.28 fF, at cap low (1.78 fF/um2, edge 0.055 um) 5 x 1.78 x 7.125^2 =
+# 451.81 fF; with 50 fF or 100 fF on the top plate kT/C is 2.3329e-4,
+# 2.4328e-4, 2.5226e-4 and 2.6453e-4 FS.
+@pytest.mark.parametrize("density, edge, parasitic_ff, cs1, ktc", [
+    (2.0e-15, 0.15, 50, 521.28e-15, 2.3329e-4),
+    (2.0e-15, 0.15, 100, 521.28e-15, 2.4328e-4),
+    (1.78e-15, 0.055, 50, 451.81e-15, 2.5226e-4),
+    (1.78e-15, 0.055, 100, 451.81e-15, 2.6453e-4),
+])
+def test_ktc_is_referred_through_the_top_plate_at_the_corner_density(density, edge, parasitic_ff,
+                                                                      cs1, ktc):
+    sides = blocks.top_plates(int1_netlist(parasitic_ff), "antrate_int1", density, edge)
+    figures = nominal_figures()
+    figures.update(cs1_top_sampling_f=np.mean([side["sampling_f"] for side in sides]),
+                   cs1_top_parasitic_f=np.mean([side["parasitic_f"] for side in sides]))
+    assert figures["cs1_top_sampling_f"] == pytest.approx(cs1, rel=1e-4)
+    terms = blocks.noise_terms(figures, temp=26.85)
+    assert terms["noise1_ktc_fs"] == pytest.approx(ktc, rel=1e-4)
+    assert blocks.parameters(figures, temp=26.85).noise1_fs == pytest.approx(ktc, rel=1e-4)
+
+
+def test_mim_density_and_edge_come_back_from_two_units():
+    small = design.mim_farad(4.6, 4.6, 1.78e-15, 0.055)
+    large = design.mim_farad(20.0, 20.0, 1.78e-15, 0.055)
+    density, edge = design.mim_density(4.6, small, 20.0, large)
+    assert density == pytest.approx(1.78e-15, rel=1e-9)
+    assert edge == pytest.approx(0.055, abs=1e-9)
+
+
+def test_top_plates_without_the_corner_density_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(int1_netlist(50))
+    with pytest.raises(blocks.BenchError):
+        blocks.parasitics(netlist, {"b1_diff": 0.5})
+
+
+# Stage 2 samples on Cs2 + Cd2 = 95 fF with 5 fF of wiring and is referred
+# through Cs2 = 45 fF, then read at Cs2 / Cd2 = 0.9: 4kT 100 fF / (45 fF)^2
+# at 300 K is 1.1307e-3 FS at the input, 1.0176e-3 FS as read.
 def test_stage2_noise_is_referred_through_both_capacitors_and_the_top_plate():
     figures = nominal_figures()
     figures.update(cs2_top_parasitic_f=5e-15, ota2_out_noise_v=1e-3)
-    terms = blocks.noise_terms(figures)
+    terms = blocks.noise_terms(figures, temp=26.85)
     cs2 = 95e-15 * 0.9 / 1.9
     assert terms["noise2_refer"] == pytest.approx((100e-15 / cs2) ** 2)
     assert terms["noise2_amp_sampled_fs"] == pytest.approx(1e-3 * blocks.BETA2 * 100e-15 / cs2 / 0.8 * 0.9)
+    assert terms["noise2_ktc_fs"] == pytest.approx(1.0176e-3, rel=1e-4)
 
 
 NETLIST = """
@@ -157,7 +211,7 @@ cw5 tb vssa 20f
 
 
 def test_top_plate_parasitic_leaves_out_its_own_plates_and_summing_node():
-    sides = {side["node"]: side for side in blocks.top_plates(NETLIST, "antrate_int1")}
+    sides = {side["node"]: side for side in blocks.top_plates(NETLIST, "antrate_int1", 2e-15, 0.15)}
     unit = 2e-15 * (7.07 + 0.15) ** 2
     assert sides["ta"]["sampling_f"] == pytest.approx(2 * unit)
     assert sides["ta"]["parasitic_f"] == pytest.approx(10e-15 + 2 * 3e-15)
@@ -166,7 +220,7 @@ def test_top_plate_parasitic_leaves_out_its_own_plates_and_summing_node():
 
 def test_a_cell_without_top_plates_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.top_plates(NETLIST.replace("vcmi", "vcm"), "antrate_int1")
+        blocks.top_plates(NETLIST.replace("vcmi", "vcm"), "antrate_int1", 2e-15, 0.15)
 
 
 # ------------------------------------------------------------ stage-1 fit
@@ -203,14 +257,57 @@ def test_stage1_fit_carries_an_uncorrelated_rest_as_white():
 
 def test_stage1_residual_reaches_the_model():
     figures = nominal_figures()
-    figures.update(stage1_tight_fit_b=0.5, stage1_tight_fit_c=0.5, stage1_tight_fit_k_fs=0.0,
-                   stage1_tight_fit_square=0.0, stage1_tight_fit_cube=3e-4,
-                   stage1_tight_fit_white_fs=1e-4)
+    figures.update(stage1_fit_cube=3e-4, stage1_fit_white_fs=1e-4)
     params = blocks.parameters(figures)
     assert params.stage1_residual_cube == 3e-4
     assert params.stage1_residual_fs == 1e-4
     code = design.nominal_code()
     assert peak_sndr(params, code) < peak_sndr(modulator.Parameters(), code) - 3
+
+
+# ------------------------------------------------------------ stage-1 pole
+def leaky_figures(fitted_a, error):
+    """Extracted-core figures at tt, with ota1's error polynomial given."""
+    figures = nominal_figures()
+    figures.update(stage1_fit_a=fitted_a, stage1_fit_b=0.5012, stage1_fit_c=0.5016,
+                   stage1_fit_k_fs=1e-4)
+    for index, value in enumerate(error):
+        figures[f"ota1_error_{index}"] = value
+    return figures
+
+
+# With a linear error e1 x, one step of the model gives
+# a = pole (1 - e1 (1 + b1 + p)) + e1 (1 + p), so the pole is a plus about e1 b1.
+def test_stage1_pole_leaves_out_the_linear_leak():
+    e1 = 2.5e-4
+    params = blocks.parameters(leaky_figures(1.0006, (0.0, e1)))
+    b1, p = params.b1, blocks.SUM1_PARASITIC
+    expected = (1.0006 - e1 * (1 + p)) / (1 - e1 * (1 + b1 + p))
+    assert params.stage1_pole == pytest.approx(expected, abs=1e-9)
+    assert params.stage1_pole - 1.0006 == pytest.approx(e1 * b1, rel=0.01)
+
+
+# A doubled leak or one of the wrong sign moves the model's a by 1.25e-4 or
+# more here, against 1e-6 allowed.
+@pytest.mark.parametrize("fitted_a", [1.0006, 1.00073, 0.99988])
+def test_model_stage1_reproduces_the_fitted_pole(fitted_a):
+    params = blocks.parameters(leaky_figures(fitted_a, (0.0, 2.5e-4, 0.0, 1.5e-4, 0.0, 4e-5)))
+    u, v1 = blocks.stage1_pattern()
+    x1 = modulator.stage1_states(params, u, v1)
+    fit = blocks.stage1_fit(x1, u, v1, terms=())
+    assert fit["a"] == pytest.approx(fitted_a, abs=1e-6)
+    assert params.stage1_pole - fitted_a > 1e-4
+
+
+def test_stage1_alone_follows_the_modulator():
+    params = blocks.parameters(leaky_figures(1.0006, (0.0, 2.5e-4, 0.0, 1.5e-4)))
+    params.stage1_residual_cube = 2e-5
+    params.noise1_fs = params.noise2_fs = 0.0
+    frames = 400
+    u = 0.6 * np.sin(2 * np.pi * np.arange(frames) / 97)
+    v1, _, x1, _ = modulator.simulate(u, frames, params, states=True)
+    alone = modulator.stage1_states(params, u, v1[::modulator.N_RATE], params.x1_start_fs)
+    assert np.array_equal(alone[:frames], x1[::modulator.N_RATE])
 
 
 def test_a_missing_figure_fails_the_reader():

@@ -61,6 +61,14 @@ xint1  vcm vcm vrefp vrefn vcm vcmi cal s1p s1n x1p x1n cmc1 cmr1 d1 d1b
 xint2  hp hn vrefp vrefn vcm vcmi s2p s2n x2p x2n cmc2 cmr2 d2 d2b
 + p12 p12b p22 p22b p12e p12eb p22e p22eb vdda 0 antrate_int2
 
+* ============================================================ lone MIM units
+* Two square units of different sizes give the corner's MIM density and edge
+* growth. They come last, so that the cells keep their mismatch draws.
+vmus   mus   0  dc 0 ac 1
+vmul   mul   0  dc 0 ac 1
+xmus   mus   0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_SMALL@ l=@MIM_SMALL@
+xmul   mul   0  sky130_fd_pr__cap_mim_m3_1 w=@MIM_LARGE@ l=@MIM_LARGE@
+
 .control
 set num_threads=1
 * ------------------------------------------------ input side of each stage
@@ -71,6 +79,10 @@ let b1_a = mag(v(x1p))
 let cs2_ci2_a = mag(v(x2p))
 echo "b1_a = $&b1_a"
 echo "cs2_ci2_a = $&cs2_ci2_a"
+let mim_small_f = mag(i(vmus))/(2*pi*1e5)
+let mim_large_f = mag(i(vmul))/(2*pi*1e5)
+echo "mim_small_f = $&mim_small_f"
+echo "mim_large_f = $&mim_large_f"
 alter vrefp acmag = 0
 alter vhp acmag = 0
 alter vrefn acmag = 1

@@ -11,22 +11,24 @@ antrate model block bench: offsets of cmp1 and cmp2, dither step of cmp1
 * ============================================================ supplies and clock
 vdd    vdda  0  {vdd}
 vss    vssa  0  0
-vclk   clks  0  pulse(0 {vdd} 50n 2n 2n 48n 100n)
+vclk   clks  0  pulse(0 {vdd} 10n 2n 2n 23n 75n)
 rclk   clks  clk  100
 
 * ============================================================ inputs, one set a comparator
-* Strobe 1 (50 ns) presets the latch with a full-scale input, strobe 2
-* (150 ns) decides the test input, which the step at 100 ns sets.
+* Strobe 1 (10 ns) presets the latch with a full-scale input, strobe 2
+* (85 ns) decides the test input, which the step at 35 ns sets. The reset
+* between them stays 50 ns long, because a shorter one moved the
+* thresholds by up to 1.5 mV in a mismatch sample.
 vp1    inpa1 0  0.9
 vn1    inna1 0  0.9
-vsp1   inps1 inpa1 pulse(0 0 100n 1n 1n 1 2)
-vsn1   inns1 inna1 pulse(0 0 100n 1n 1n 1 2)
+vsp1   inps1 inpa1 pulse(0 0 35n 1n 1n 1 2)
+vsn1   inns1 inna1 pulse(0 0 35n 1n 1n 1 2)
 rp1    inps1 inp1 1k
 rn1    inns1 inn1 1k
 vp2    inpa2 0  0.9
 vn2    inna2 0  0.9
-vsp2   inps2 inpa2 pulse(0 0 100n 1n 1n 1 2)
-vsn2   inns2 inna2 pulse(0 0 100n 1n 1n 1 2)
+vsp2   inps2 inpa2 pulse(0 0 35n 1n 1n 1 2)
+vsn2   inns2 inna2 pulse(0 0 35n 1n 1n 1 2)
 rp2    inps2 inp2 1k
 rn2    inns2 inn2 1k
 * cmp1's dither pair from the references, cmp2's on VCM as in the modulator
@@ -89,13 +91,13 @@ repeat 2
       alter vn1 dc = vcm - pre/2
       alter vp2 dc = vcm + pre/2
       alter vn2 dc = vcm - pre/2
-      alter @vsp1[pulse] = [ 0 $&jump1 100n 1n 1n 1 2 ]
-      alter @vsn1[pulse] = [ 0 $&njump1 100n 1n 1n 1 2 ]
-      alter @vsp2[pulse] = [ 0 $&jump2 100n 1n 1n 1 2 ]
-      alter @vsn2[pulse] = [ 0 $&njump2 100n 1n 1n 1 2 ]
-      tran 0.1n 196n 0 @TMAX@
-      meas tran dend1 find v(d1) at=195n
-      meas tran dend2 find v(d2) at=195n
+      alter @vsp1[pulse] = [ 0 $&jump1 35n 1n 1n 1 2 ]
+      alter @vsn1[pulse] = [ 0 $&njump1 35n 1n 1n 1 2 ]
+      alter @vsp2[pulse] = [ 0 $&jump2 35n 1n 1n 1 2 ]
+      alter @vsn2[pulse] = [ 0 $&njump2 35n 1n 1n 1 2 ]
+      tran 0.1n 110n 0 @TMAX@
+      meas tran dend1 find v(d1) at=109n
+      meas tran dend2 find v(d2) at=109n
       if dend1 > 0.9
         let hi1 = mid1
       else

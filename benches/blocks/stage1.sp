@@ -63,8 +63,11 @@ cv1b   v1b    0  20f
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-* The step limit only bounds the quiet stretches. Over 40 cycles the fit at
-* the default tolerance came within 3e-6 of the one at reltol 1e-5.
+* The step limit only bounds the quiet stretches. Over 40 cycles on the
+* extracted core the fit at the default tolerance came within 1.1e-5 in a
+* and 3e-6 in b and c of the one at reltol 1e-5. On the schematic a moved by
+* 2.1e-5 and the white rest was numerical (stage1_tolerances in
+* benches/records.toml).
 tran 2n @TSTOP@ 0 @TMAX@
 let x1 = v(x1p) - v(x1n)
 
