@@ -75,6 +75,8 @@ module rtl_reset;
         count += $isunknown(dut.y_int2);
         count += $isunknown(dut.d_int0);
         count += $isunknown(dut.d_int1);
+        count += $isunknown(dut.y_decimated);
+        count += $isunknown(dut.d_decimated);
         for (int s = 0; s < 4; s++) begin
             count += $isunknown(dut.y_comb[s]);
             count += $isunknown(dut.d_comb[s]);
@@ -84,7 +86,8 @@ module rtl_reset;
 
     // the clock gates' latches have no reset and are known once CLK2 has been high
     function automatic int count_unknown_gate();
-        return $isunknown(dut.gate.open) + $isunknown(dut.comb_gate.open);
+        return $isunknown(dut.gate.open) + $isunknown(dut.sample_gate.open)
+             + $isunknown(dut.comb_gate.open);
     endfunction
 
     // ------------------------------------------------------------ sequence

@@ -18,6 +18,10 @@ export SYNTH_HDL_FRONTEND = slang
 # run.sh sets.
 export SYNTH_ARGS         = -noabc
 
+# Icarus's SDF annotator takes every dot in a cell name for a level of
+# hierarchy, so the flattened names join their levels with an underscore.
+export SYNTH_HIER_SEPARATOR = _
+
 # ------------------------------------------------------------ corners
 # The slow view (1.60 V, 100 C) and the fast one (1.95 V, -40 C) are the
 # nearest kit views that enclose 1.7 V to 1.9 V and -20 C to 85 C.

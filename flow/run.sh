@@ -15,6 +15,7 @@ kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd
 lib_dir=$kit/lib
 models=$kit/verilog
 : "${FLOW_HOME:?FLOW_HOME is not set}"
+threads=${FLOW_THREADS:-2}
 
 fail() {
     echo "flow: $*" >&2
@@ -37,7 +38,7 @@ start=$(date +%s)
 if ! make -C "$FLOW_HOME" \
         DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" \
-        NUM_CORES=2 \
+        NUM_CORES="$threads" \
         OPENROAD_EXE="$(command -v openroad)" \
         YOSYS_EXE="$(command -v yosys)" \
         finish > "$work/flow.log" 2>&1; then
@@ -68,48 +69,9 @@ for corner in slow fast; do
     esac
     FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_CORNER=$corner \
     FLOW_LIB=$lib FLOW_SDC=$root/flow/constraint.sdc \
-        openroad -exit -no_init -no_splash -threads 2 "$root/flow/report.tcl" \
+        openroad -exit -no_init -no_splash -threads "$threads" "$root/flow/report.tcl" \
         >> "$readout" 2>&1 || fail "the $corner readout failed, see build/flow/readout.log"
 done
-
-# ------------------------------------------------------------ activity
-# The routed netlist runs in Icarus on the kit's functional cell models.
-# FUNCTIONAL drops the specify blocks and UNIT_DELAY puts 1 ns on the flop
-# outputs. The gates have no delay, so they settle without glitches after
-# each clock edge.
-mkdir -p "$activity"
-python3 "$root/flow/stimulus.py" "$activity" > "$activity/stimulus.log" 2>&1 \
-    || fail "the stimulus writer failed, see build/flow/activity/stimulus.log"
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$activity/activity_tb.vvp" \
-        "$results/6_final.v" "$root/flow/activity_tb.sv" \
-        "$models/primitives.v" "$models/sky130_fd_sc_hd.v" \
-        > "$activity/compile.log" 2>&1 \
-    || fail "the routed netlist did not compile, see build/flow/activity/compile.log"
-
-stretches=(convert cal)
-for stretch in "${stretches[@]}"; do
-    [[ -s $activity/$stretch.args ]] || fail "no arguments for the $stretch run"
-    read -ra arguments < "$activity/$stretch.args"
-    (cd "$activity" && vvp -n activity_tb.vvp "${arguments[@]}") > "$activity/$stretch.log" 2>&1 \
-        || fail "the $stretch run failed, see build/flow/activity/$stretch.log"
-    grep -q '^activity_tb done' "$activity/$stretch.log" \
-        || fail "the $stretch run did not finish, see build/flow/activity/$stretch.log"
-    [[ -s $activity/$stretch.vcd ]] || fail "the $stretch run wrote no activity file"
-done
-
-# ------------------------------------------------------------ power
-# A clock period in the file that differs from the SDC's means that the
-# testbench and the constraints disagree, and the figures would not hold.
-for stretch in "${stretches[@]}"; do
-    FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_STRETCH=$stretch \
-    FLOW_LIB=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib FLOW_SDC=$root/flow/constraint.sdc \
-    FLOW_VCD=$activity/$stretch.vcd \
-        openroad -exit -no_init -no_splash -threads 2 "$root/flow/power.tcl" \
-        >> "$readout" 2>&1 || fail "the $stretch power readout failed, see build/flow/readout.log"
-done
-if grep -E 'differs from SDC clock period|has no vcd transitions' "$readout" >&2; then
-    fail "the activity files do not match the clock, see build/flow/readout.log"
-fi
 
 number='-?[0-9]+(\.[0-9]+)?'
 figure() {
@@ -118,6 +80,102 @@ figure() {
     [[ $value =~ ^$number$ ]] || fail "no $1 figure at $2 in the readout"
     echo "$value"
 }
+
+# ------------------------------------------------------------ delays
+# OpenSTA writes the routed cell and wire delays at the power corner, and
+# every one of them must land on the netlist in Icarus. A file that is
+# missing or only partly read fails the run.
+mkdir -p "$activity"
+tt_lib=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib
+sdf=$activity/6_final_tt.sdf
+FLOW_RESULTS=$results FLOW_LIB=$tt_lib FLOW_SDC=$root/flow/constraint.sdc FLOW_SDF=$sdf \
+    openroad -exit -no_init -no_splash -threads "$threads" "$root/flow/delays.tcl" \
+    >> "$readout" 2>&1 || fail "the SDF writer failed, see build/flow/readout.log"
+[[ -s $sdf ]] || fail "no SDF of the routed netlist"
+
+# ------------------------------------------------------------ activity
+# The routed netlist runs in Icarus on the kit's timing cell models, with
+# the SDF annotated, so that the glitches of the adder chains reach the
+# activity. The kit's timing model of lpflow_bleeder_1 names a pin that it
+# does not have, and its guard is set so that it is skipped; the netlist
+# does not use the cell.
+python3 "$root/flow/stimulus.py" "$activity" > "$activity/stimulus.log" 2>&1 \
+    || fail "the stimulus writer failed, see build/flow/activity/stimulus.log"
+iverilog -g2012 -gspecify -ginterconnect -Ttyp \
+        -DSKY130_FD_SC_HD__LPFLOW_BLEEDER_1_TIMING_V \
+        -o "$activity/activity_tb.vvp" \
+        "$results/6_final.v" "$root/flow/activity_tb.sv" \
+        "$models/primitives.v" "$models/sky130_fd_sc_hd.v" \
+        > "$activity/compile.log" 2>&1 \
+    || fail "the routed netlist did not compile, see build/flow/activity/compile.log"
+
+stretches=(convert cal)
+for stretch in "${stretches[@]}"; do
+    [[ -s $activity/$stretch.args ]] || fail "no arguments for the $stretch run"
+    [[ -s $activity/$stretch.words ]] || fail "no expected words for the $stretch run"
+    read -ra arguments < "$activity/$stretch.args"
+    (cd "$activity" && vvp -n activity_tb.vvp -sdf-verbose "+sdf=${sdf##*/}" "${arguments[@]}") \
+        > "$activity/$stretch.log" 2>&1 \
+        || fail "the $stretch run failed, see build/flow/activity/$stretch.log"
+    grep -q '^activity_tb done' "$activity/$stretch.log" \
+        || fail "the $stretch run did not finish, see build/flow/activity/$stretch.log"
+    [[ -s $activity/$stretch.vcd ]] || fail "the $stretch run wrote no activity file"
+done
+
+# ------------------------------------------------------------ annotation
+# Icarus names every SDF entry that it cannot place, on one or two lines
+# that carry the entry's line number, and is silent on the rest. The share
+# placed is counted from the distinct lines named. It has no timing checks
+# and skips TIMINGCHECK entries by design. A failed lookup can also end in
+# a bare VPI error, which fails the run on its own. A Y that changes at
+# the very edge of CLK2 shows delays that never landed.
+sdf_delays=$(( $(figure sdf iopaths) + $(figure sdf interconnects) ))
+(( sdf_delays > 0 )) || fail "the SDF holds no delays"
+sdf_misses=0
+for stretch in "${stretches[@]}"; do
+    log=$activity/$stretch.log
+    grep -q "^SDF INFO: Loading ${sdf##*/}" "$log" || fail "the $stretch run did not load the SDF"
+    ! grep -q '^ERROR:' "$log" || fail "the $stretch run reported a VPI error, see build/flow/activity/$stretch.log"
+    misses=$(awk '/^SDF (ERROR|WARNING)/ && !/TIMINGCHECK not supported/ {
+                      entry = $0
+                      if (match($0, /^SDF [A-Z]+: [^:]+:[0-9]+:/)) {
+                          entry = substr($0, 1, RLENGTH)
+                          sub(/^SDF [A-Z]+: /, "", entry)
+                      }
+                      if (!(entry in seen)) { seen[entry] = 1; count++ }
+                  }
+                  END { print count + 0 }' "$log")
+    (( misses == 0 )) || fail "the $stretch run placed $(( sdf_delays - misses )) of $sdf_delays SDF delays, see build/flow/activity/$stretch.log"
+    (( misses > sdf_misses )) && sdf_misses=$misses
+    y_delay=$(awk '$1 == "activity_tb" && $2 == "y_delay_ns" { print $3 }' "$log")
+    [[ $y_delay =~ ^$number$ ]] || fail "the $stretch run gave no output delay"
+    awk -v delay="$y_delay" 'BEGIN { exit !(delay > 0.05) }' \
+        || fail "Y of the $stretch run changes $y_delay ns after CLK2, so no delay landed"
+done
+
+# ------------------------------------------------------------ words
+word_mismatches=0
+word_lines=()
+for stretch in "${stretches[@]}"; do
+    result=$(python3 "$root/flow/words.py" "$activity/$stretch.words" "$activity/$stretch.y") \
+        || fail "the words of the $stretch run could not be compared"
+    read -r count total <<< "$result"
+    word_mismatches=$(( word_mismatches + count ))
+    word_lines+=("$stretch: $count of $total words differ from the combiner's")
+done
+# ------------------------------------------------------------ power
+# A clock period in the file that differs from the SDC's means that the
+# testbench and the constraints disagree, and the figures would not hold.
+for stretch in "${stretches[@]}"; do
+    FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_STRETCH=$stretch \
+    FLOW_LIB=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib FLOW_SDC=$root/flow/constraint.sdc \
+    FLOW_VCD=$activity/$stretch.vcd \
+        openroad -exit -no_init -no_splash -threads "$threads" "$root/flow/power.tcl" \
+        >> "$readout" 2>&1 || fail "the $stretch power readout failed, see build/flow/readout.log"
+done
+if grep -E 'differs from SDC clock period|has no vcd transitions' "$readout" >&2; then
+    fail "the activity files do not match the clock, see build/flow/readout.log"
+fi
 
 antennas=$(figure antennas all)
 registers=$(figure registers all)
@@ -157,7 +215,11 @@ echo "setup_slack_slow_ns = $setup_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "hold_slack_fast_ns = $hold_fast"
+echo "SDF delays placed: $(( sdf_delays - sdf_misses )) of $sdf_delays in each run ($(figure sdf cells) cells, $(figure sdf dropped) wire delays to antenna diodes left out)"
+echo "sdf_annotated_pct = $(percent "$(awk -v misses="$sdf_misses" -v all="$sdf_delays" 'BEGIN { print 1 - misses / all }')")"
 echo "pins annotated from activity: $(percent "$annotated_convert")% converting, $(percent "$annotated_cal")% calibrating"
+printf '%s\n' "${word_lines[@]}"
+echo "word_mismatches = $word_mismatches"
 echo "logic_current_convert_ua = $(current "$power_convert")"
 echo "logic_current_cal_ua = $(current "$power_cal")"
 echo "logic_power_convert_uw = $(printf '%.3f' "$power_convert")"

@@ -8,36 +8,23 @@
 // ============================================================================
 // The library's latch-based gate holds the enable while its own clock is
 // high, so a change of the enable after the clock's rise cannot cut a pulse
-// short. With FALLING set, the gate runs on the inverted clock and its
-// pulses rise at the falls of clk.
-module antrate_clock_gate #(
-    parameter bit FALLING = 1'b0
-) (
+// short.
+module antrate_clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated
 );
 
-    logic gate_clk;
-
 `ifdef SYNTHESIS
-    if (FALLING) begin : inverted
-        sky130_fd_sc_hd__clkinv_1 invert (.A(clk), .Y(gate_clk));
-    end else begin : direct
-        assign gate_clk = clk;
-    end
-
-    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(gate_clk), .GATE(enable), .GCLK(gated));
+    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated));
 `else
     logic open;
 
-    assign gate_clk = FALLING ? ~clk : clk;
-
     always_latch begin
-        if (!gate_clk) open = enable;
+        if (!clk) open = enable;
     end
 
-    assign gated = gate_clk & open;
+    assign gated = clk & open;
 `endif
 
 endmodule
@@ -160,16 +147,37 @@ module antrate_dig #(
 
     // ------------------------------------------------------------ clock gates
     // Every calibration register runs on cal_clock, which stops once
-    // CAL_DONE is high. The comb samples change only at window boundaries,
-    // so a second gate behind the first clocks them there alone.
+    // CAL_DONE is high. The decimated samples and the comb samples change
+    // only at window boundaries, so two gates behind the first clock them
+    // there alone.
     logic cal_clock;
+    logic sample_clock;
     logic comb_clock;
+    logic sample_edge;
     logic boundary;
 
-    antrate_clock_gate #(.FALLING(1'b1)) gate (
-        .clk    (clk2),
+    // The first gate runs on the inverted CLK2, so that its pulses rise at
+    // the falls of CLK2. The inverter sits here rather than in a generate
+    // block of the gate, because a dotted cell name in the flattened
+    // netlist cannot be matched by Icarus's SDF annotator.
+    logic clk2_inverted;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkinv_1 clk2_invert (.A(clk2), .Y(clk2_inverted));
+`else
+    assign clk2_inverted = ~clk2;
+`endif
+
+    antrate_clock_gate gate (
+        .clk    (clk2_inverted),
         .enable (!cal_done),
         .gated  (cal_clock)
+    );
+
+    antrate_clock_gate sample_gate (
+        .clk    (cal_clock),
+        .enable (sample_edge),
+        .gated  (sample_clock)
     );
 
     antrate_clock_gate comb_gate (
@@ -200,6 +208,7 @@ module antrate_dig #(
     assign window      = tick[TB-1:DEC_BITS];
     assign step_dither = running && (tick[1:0] == 2'b00);
     assign filter_on   = cal && (window >= WAIT_WINDOWS);
+    assign sample_edge = filter_on && (&tick[DEC_BITS-1:0]);
     assign boundary    = filter_on && (window > WAIT_WINDOWS) && (tick[DEC_BITS-1:0] == '0);
     assign update      = boundary && (window >= FIRST_UPDATE);
     assign last_update = boundary && (&window);
@@ -260,17 +269,19 @@ module antrate_dig #(
     logic signed [YB-Y_DROP-1:0] y_int2;
     logic signed [DB-1:0]        d_int0;    // d integrators
     logic signed [DB-D_DROP-1:0] d_int1;
+    logic signed [YB-Y_DROP-1:0] y_int2_next;
+    logic signed [DB-D_DROP-1:0] d_int1_next;
+    logic signed [YC-1:0]        y_decimated;   // y sample at the boundary
+    logic signed [DC-1:0]        d_decimated;   // d sample at the boundary
     logic signed [YC-1:0]        y_comb [4];    // y comb samples
     logic signed [DC-1:0]        d_comb [4];    // d comb samples
     logic signed [YC-1:0]        y_diff [5];
     logic signed [DC-1:0]        d_diff [5];
-    logic signed [YC-1:0]        y_decimated;
-    logic signed [DC-1:0]        d_decimated;
     logic signed [2:0]           v2_sum;
 
     assign v2_sum      = 3'(v2_line[1]) + 3'(v2_line[2]) + 3'(v2_line[3]) + 3'(v2_line[4]) - 3'sd2;
-    assign y_decimated = y_int2[YB-Y_DROP-1:Y_COMB_DROP-Y_DROP];
-    assign d_decimated = d_int1[DB-D_DROP-1:D_COMB_DROP-D_DROP];
+    assign y_int2_next = y_int2 + y_int1[YB-1:Y_DROP];
+    assign d_int1_next = d_int1 + d_int0[DB-1:D_DROP];
 
     always_comb begin
         y_diff[0] = y_decimated;
@@ -299,9 +310,23 @@ module antrate_dig #(
         end else if (filter_on) begin
             y_int0 <= y_int0 + y_in;
             y_int1 <= y_int1 + y_int0;
-            y_int2 <= y_int2 + y_int1[YB-1:Y_DROP];
+            y_int2 <= y_int2_next;
             d_int0 <= d_int0 + d_in;
-            d_int1 <= d_int1 + d_int0[DB-1:D_DROP];
+            d_int1 <= d_int1_next;
+        end
+    end
+
+    // The samples are taken from the integrators' next values one tick
+    // ahead of the boundary. The combs and the update then see the same
+    // integrals as before, and the subtractor chains stay still
+    // between boundaries instead of rippling every tick.
+    always_ff @(posedge sample_clock or negedge rst_n_int) begin
+        if (!rst_n_int) begin
+            y_decimated <= '0;
+            d_decimated <= '0;
+        end else begin
+            y_decimated <= y_int2_next[YB-Y_DROP-1:Y_COMB_DROP-Y_DROP];
+            d_decimated <= d_int1_next[DB-D_DROP-1:D_COMB_DROP-D_DROP];
         end
     end
 
