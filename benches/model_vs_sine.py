@@ -19,6 +19,7 @@ recorded run.
 import argparse
 import dataclasses
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -66,6 +67,18 @@ def tone_bin(frequency, cycles):
     if signal_bin < 1 or abs(periods - signal_bin) > 1e-6:
         raise SystemExit(f"model_vs_sine: {frequency:.4f} Hz is not coherent in {cycles} cycles")
     return signal_bin
+
+
+def recorded_integration(deck):
+    """The options and step limit that the recorded run's own deck integrated with."""
+    if not deck.exists():
+        raise SystemExit(f"model_vs_sine: {deck} is missing; run make sine-run first")
+    text = deck.read_text()
+    options = re.search(r"(?im)^\.options\s+(.+)$", text)
+    tran = re.search(r"(?im)^\.tran\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$", text)
+    if not options or not tran:
+        raise SystemExit(f"model_vs_sine: no .options or step limit in {deck}")
+    return options.group(1).strip(), tran.group(1)
 
 
 def stage1_fit(x1, v1, u, first):
@@ -123,12 +136,11 @@ def main(folder=RECORD, workdir=WORKDIR):
     residual[:-1] = x1[1:] - (a * x1[:-1] + b * u[:-1] - c * v1[:-1] + k)
     residual[:decode.DISCARD_CYCLES] = 0.0
 
-    options = sine_run.OPTIONS.replace(".options", "").strip()
+    options, tmax = recorded_integration(folder / "sine_run.sp")
     includes = {"HEADER": (workdir / "model_header.spice").resolve(),
                 "NETLIST": (folder / "cells.spice").resolve()}
     recorded_options = blocks.stage1(workdir, includes, 1.8, options=options,
-                                     name="stage1_recorded_options",
-                                     tmax=f"{sine_run.top_dc.TMAX:g}")
+                                     name="stage1_recorded_options", tmax=tmax)
 
     tone = (signal_bin, cycles)
     seeded = []

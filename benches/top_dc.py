@@ -47,7 +47,9 @@ OPTIONS = ".options method=gear klu trtol=3"
 # Longest time step. With the default (the 122 ns grid) a step of about
 # 110 ns ending at a clock edge let the comparators' SR latches settle in
 # the other state while P2 was on; see doc/failures/whole-circuit-latch-step.rst.
-TMAX = 10e-9
+# 20 ns held the decision and step rows at every corner and took 0.94 to
+# 0.98 of the CPU time of 10 ns (design review, section 2.2).
+TMAX = 20e-9
 
 
 def environment(name):
