@@ -81,6 +81,6 @@ def measure(header_text, netlist_path, workdir, vdd=1.8, temp=27.0):
             return blocks.parameters(figures, temp), figures, True
         params, figures = blocks.measure(header_text, netlist_path, workdir, vdd=vdd, temp=temp)
         partial = stored.with_suffix(".part")
-        partial.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+        partial.write_text(json.dumps(figures, indent=1) + "\n")
         partial.replace(stored)
     return params, figures, False

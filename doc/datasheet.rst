@@ -157,11 +157,18 @@ are listed below.
    * - RST_N release to CAL_DONE
      - at most 16263 fs2 ticks (4066 fs1 cycles)
 
-The ``lms`` bench (Icarus, CI run of commit 296c58b) runs every case at
-each of the four phases of the reset's release. Every case lands within 3 codes of its best code
-except the case at +30% of the start code's g without stage-1 offset,
-which ends 5 codes low at two of the four phases and stays in the bench
-as a listed miss (``doc/failures/lms-span-lattice.rst``).
+The ``lms`` bench (Icarus) runs every case from 8 start frames (the frame
+of the reset's release, with all four phases of the release within an fs1
+cycle among them), and the four cases at -35%, -30%, +30% and +35% of the
+start code's g also with 0, 0.5, 1 and 3 sigma of stage-1 offset of each
+sign, 288 runs in all. A run that ends more than 3 codes from its case's
+best code is printed as a listed miss. Without offset the sign-sign LMS
+lands up to 14 codes from the best code at the top of the span
+(``doc/failures/lms-span-lattice.rst``), so the calibration is judged by
+what its worst landing costs. The model calibrates from 8 start frames at
+every corner, and the ``cal_loss`` row holds the SNDR that the worst
+landing loses at the peak level against the best code to 0.5 dB. The code
+that the whole-circuit runs load is that of the first start frame.
 
 5. Performance
 ==============

@@ -234,9 +234,10 @@ listed in ``signoff/pending``).
    * - R24
      - The residual of the stage-1 fit was dropped.
      - Medium
-     - The stage-1 block bench runs 40 cycles at reltol 1e-5, and a
-       residual that stays enters the model as an error term.
-     - The ``model`` bench prints the residual at both tolerances (now).
+     - The stage-1 block bench runs 40 cycles, and a residual that stays
+       enters the model as an error term.
+     - The ``model`` bench prints the residual at the default tolerance,
+       and ``make stage1-tolerances`` records it beside reltol 1e-5 (now).
    * - R25
      - The test tone put HD3 out of band, so no SNDR saw odd-order
        distortion.
@@ -306,6 +307,84 @@ listed in ``signoff/pending``).
        3, chosen by accuracy (``doc/failures/whole-circuit-trtol.rst``).
      - The decision and step rows at every corner, and the CI's CPU time
        stated with each landing (now).
+   * - R41
+     - The drawn core gives stage 1 a pole above one (a = 1.0006 at tt)
+       and a fit residual of 1.55e-4 FS that the schematic has not, and
+       the model dropped the pole.
+     - High
+     - The model carries the fitted pole less ota1's finite-gain leak
+       (``doc/failures/model-stage1-pole.rst``), and the comparison with
+       the sine run keeps the residual on. The redrawn core is judged by
+       its own stage-1 fit.
+     - ``tests/test_model.py`` holds the model's a to the fit, and ``make
+       model-vs-sine`` compares with the residual on (now). The fit rows on
+       the extracted ``antrate_core`` (a within 2e-4 of the schematic's,
+       residual at most 3e-5 FS, b1_coupling at most 5e-4) come with the
+       redrawn core (later, listed in ``signoff/pending``).
+   * - R42
+     - The calibrating logic current left out glitch power, because the
+       gate-level run had no gate delays.
+     - Medium
+     - The activity comes from a timed run of the routed netlist with its
+       SDF, and the comb registers the decimated samples at the boundary.
+     - ``logic_current_convert`` and ``logic_current_cal`` from the timed
+       run, with the share of placed delays printed by the ``flow`` bench
+       (now).
+   * - R43
+     - kT/C was referred without the top-plate parasitic and at one MIM
+       density.
+     - Medium
+     - 4kT (Cs + Ctop) / Cs^2 in both stages, with Cs at the density that
+       the capacitor bench measures at the run's corner
+       (``doc/failures/model-ktc-referral.rst``).
+     - A hand calculation at two parasitics and two densities in
+       ``tests/test_model.py`` (now).
+   * - R44
+     - Two checks could not fail: ``top_dc`` checked words it had built
+       itself, and nothing compared the routed netlist's Y with the
+       combiner.
+     - Medium
+     - The self-check is gone and ``top_dc`` prints ``loaded_code``. The
+       gate-level run compares Y with the combiner's words.
+     - Project row ``logic_word_mismatches`` (at most 0) from the ``flow``
+       bench, and ``tests/test_words.py`` (now).
+   * - R45
+     - The LMS bench's four reset phases were two start frames.
+     - Medium
+     - Every case runs from 8 start frames, and the span cases also with
+       0, 0.5, 1 and 3 sigma of stage-1 offset of each sign.
+     - The ``lms`` bench prints each case's spread and lists every run
+       beyond 3 codes as a miss (now).
+   * - R46
+     - The stretch row is missed, and most of ota1's noise is its current
+       sources'.
+     - Medium
+     - The redrawn core without the residual first, then ota1's sources
+       with a larger overdrive and area.
+     - The quieter ota1 and the redrawn core (later).
+   * - R47
+     - CI's CPU time could not reach 10000 s with the levers named.
+     - High
+     - The model bench takes the stage-1 fit at the default tolerance
+       alone, the comparator bench's window is shorter, and ``top_dc``
+       and ``model`` share the block-bench figures of one corner.
+     - CI's CPU time and a two-core run stated with each landing (now,
+       section 2.2).
+   * - R48
+     - A larger sink overdrive in ota1 would stop stage 1's common-mode
+       switches at ss_cold.
+     - Medium
+     - Split sinks or transmission-gate common-mode switches in the
+       quieter ota1.
+     - Stage 1's common-mode settling at ss_cold and the swing rows
+       (later).
+   * - R49
+     - Within 3 codes from every start frame is out of the sign-sign
+       LMS's reach.
+     - Medium
+     - The calibration is judged by the SNDR that its worst landing costs.
+     - Project row ``cal_loss`` (at most 0.5 dB, model, every corner) and
+       the ``lms`` bench's listed misses (now).
 
 2. Recorded runs
 ================
