@@ -504,6 +504,145 @@ The whole CI run of 8fbf62c took 18 minutes of wall time and 7054 s of CPU
 time on an 8-core machine, against 41 minutes and 19245 s for the first
 cut's CI on another machine.
 
+The step limit and the time-step tolerance were measured again on
+``top_dc`` (extracted ota1 and int1, the circuits of commit 1b0bca2, one
+``signoff sim`` run a corner and setting). The runs of each group ran side
+by side on one 8-core machine, with three to nine other single-thread jobs,
+so CPU times compare only within a group. The CPU time includes the block
+benches (about 60 s), and the stage-1 figures are a least-squares fit of
+x1(n+1) = a x1(n) - c v1(n) + k on the run's own x1 over its 128 kept
+cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 14 20 10 10
+
+   * - Corner, step limit, trtol
+     - ``err_pct``
+     - ``win_rms_pct``
+     - Decisions, steps off
+     - Fitted a, c
+     - CPU time
+     - Group
+   * - tt, 10 ns, 3
+     - 0.0356
+     - 0.5017
+     - 0, 0
+     - 1.00054, 0.50129
+     - 908 s
+     - 1
+   * - tt, 20 ns, 3
+     - 0.0523
+     - 0.5156
+     - 0, 0
+     - 1.00054, 0.50138
+     - 873 s
+     - 1
+   * - tt, 30 ns, 3
+     - 0.0517
+     - 0.5104
+     - 0, 0
+     - 1.00053, 0.50139
+     - 871 s
+     - 1
+   * - ss_cold, 10 ns, 3
+     - 0.0294
+     - 0.5799
+     - 0, 0
+     - 1.00043, 0.50110
+     - 742 s
+     - 2
+   * - ss_cold, 20 ns, 3
+     - 0.0174
+     - 0.5447
+     - 0, 0
+     - 1.00041, 0.50113
+     - 725 s
+     - 2
+   * - ss_hot, 20 ns, 3
+     - 0.0432
+     - 0.5193
+     - 0, 0
+     - 1.00047, 0.50123
+     - 598 s
+     - 2
+   * - ff_hot, 10 ns, 3
+     - 0.0342
+     - 0.5945
+     - 0, 0
+     - 1.00070, 0.50157
+     - 698 s
+     - 2
+   * - ff_hot, 20 ns, 3
+     - 0.0346
+     - 0.5828
+     - 0, 0
+     - 1.00065, 0.50164
+     - 656 s
+     - 2
+   * - tt, 20 ns, 3
+     - 0.0523
+     - 0.5156
+     - 0, 0
+     - 1.00054, 0.50138
+     - 780 s
+     - 3
+   * - tt, 20 ns, 4
+     - 0.0523
+     - 0.5465
+     - 0, 0
+     - 1.00053, 0.50138
+     - 737 s
+     - 3
+   * - ss_cold, 20 ns, 4
+     - 0.0375
+     - 0.5197
+     - 0, 0
+     - 1.00041, 0.50113
+     - 797 s
+     - 3
+   * - ss_hot, 20 ns, 4
+     - 0.0356
+     - 0.5447
+     - 0, 0
+     - 1.00047, 0.50123
+     - 697 s
+     - 3
+   * - ff_hot, 20 ns, 4
+     - 0.0375
+     - 0.5498
+     - 0, 0
+     - 1.00065, 0.50164
+     - 682 s
+     - 3
+
+The step count is set by the logic edges and not by the step limit, so
+20 ns took 0.94 to 0.98 of the CPU time of 10 ns, and 30 ns no less than
+20 ns. The decks hold the step to 20 ns, which kept every decision and
+stage-1 step and moved the fit by less than 1e-4. A ``trtol`` of 4 also
+held at every corner and took 0.945 of the time of 3 at tt. It was not
+taken, because a rare flip of a latch decision, which ngspice's own 7
+showed, cannot be ruled out by one run a corner and would fail CI, and
+CI's time does not need it.
+
+Two shorter block benches were tried on the figures that they feed, at
+tt, ss_cold, ss_hot and ff_hot with mismatch off and in mismatch samples 3
+and 5 at tt. The comparator bench's window, with the clock at 75 ns and
+the input step at 35 ns (``tran 0.1n 110n``), gave the same thresholds and
+dither steps at the four corners and in sample 5, and moved sample 3's
+cmp1 offset from 5.08 mV to 5.27 mV (one step of the threshold search), in
+0.65 of the CPU time; it was taken. A half-length reset moved thresholds
+by up to 1.5 mV and was not taken. The stage-2 bench with its step limit
+at 5 ns or 10 ns in place of 2 ns moved the hold's read ratios and
+tracking error by about 1.3% (0.897 against 0.912 at ff_hot) for about 4 s
+a run, and was not taken. ``top_dc`` and the ``model`` bench also share
+the block benches' figures of one corner through ``build/block_figures``,
+keyed on the header (less the seed where no mismatch is drawn), the
+subcircuits that the block decks place, the supply, the temperature and
+the sources of the model and the block decks. Two runs of the ``model``
+bench at tt, the second reading the first's figures, printed the same
+figures.
+
 2.3 Sine through the whole circuit (R20)
 ----------------------------------------
 
