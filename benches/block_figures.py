@@ -26,7 +26,9 @@ SOURCES = (ROOT / "model", ROOT / "benches" / "blocks")
 
 
 def header_key(text):
-    """The header as the block benches see it: the seed goes where it draws nothing."""
+    """The header as the block benches see it: no comments, and no seed where it draws nothing."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    text = "\n".join(lines)
     switches = re.findall(r"(?im)^\.param\s+(mc_mm_switch|mc_pr_switch)\s*=\s*(\S+)", text)
     if len(switches) == 2 and all(value == "0" for _, value in switches):
         text = re.sub(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$", "", text)
@@ -34,15 +36,21 @@ def header_key(text):
 
 
 def placed_cells(netlist_text, decks_text):
-    """The netlist's subcircuits that some block deck places, and every line outside them."""
+    """The netlist's subcircuits that some block deck places, and every line outside them.
+
+    Comment and blank lines are left out, because each bench's netlist
+    opens with a comment that names the bench.
+    """
     kept, block, name = [], [], None
     for line in netlist_text.splitlines():
         words = line.split()
-        if words and words[0].lower() == ".subckt":
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
             name, block = words[1].lower(), [line]
         elif name is not None:
             block.append(line)
-            if words and words[0].lower() == ".ends":
+            if words[0].lower() == ".ends":
                 if re.search(rf"\b{re.escape(name)}\b", decks_text):
                     kept.extend(block)
                 name = None

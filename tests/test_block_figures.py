@@ -26,6 +26,8 @@ def test_seed_left_out_only_without_mismatch():
     on = [block_figures.header_key(HEADER.format(mm=1, seed=seed)) for seed in (1, 3)]
     assert off[0] == off[1]
     assert on[0] != on[1]
+    sample = HEADER.format(mm=0, seed=2).replace("* tt", "* tt sample 2")
+    assert block_figures.header_key(sample) == off[0]
 
 
 def test_cells_that_no_deck_places_are_left_out():
@@ -36,6 +38,8 @@ def test_cells_that_no_deck_places_are_left_out():
     assert "antrate_ota1" in one and "antrate_dither" not in one
     changed = block_figures.placed_cells(NETLIST.replace("M1 OUTP", "M1 OUTN"), decks)
     assert changed != one
+    named = NETLIST.replace("* cells", "* The cells of bench model") + "\n* antrate_dither\n"
+    assert block_figures.placed_cells(named, decks) == one
 
 
 def test_figures_are_measured_once(tmp_path, monkeypatch):

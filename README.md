@@ -80,22 +80,26 @@ The model (`model/modulator.py`) steps both stages at the circuit's own
 timing: stage 1 once a fs1 cycle and stage 2 four times, the hold read
 with the measured droop of each read and its tracking error, each
 amplifier's input error as a polynomial of its output swing, the capacitor
-ratios of each side, the stage-1 offset, both comparators' offsets, cmp1's
-dither step, each stage's settling error, the stage-1 fit's residual as
-white error, the measured swing as a clip, and kT/C plus amplifier noise as
-seeded white noise. The noise is an estimate from `.noise` of each
-amplifier closed with its feedback factor, because ngspice has no periodic
-noise analysis. ota1's sampled noise is referred to the input through the
-parasitic of the Cs1 top-plate node alone (49.5 fF from the extracted
-int1 at tt, a factor of 1.20), and the in-band noise is integrated from
-62.5 Hz, the lowest bin that the SNDR keeps, to 2 kHz. Each level of the
-sweep is the mean in-band noise of 8 seeded records of 8192 fs1 cycles with
-the tone at 343.75 Hz (bin 11), so that HD3 and HD5 fall in band, and the
-peak is taken on those means within the input range of 0.9 FS. Corners and
-samples draw seeds of their own. At tt (`signoff sim` of the `model` bench
-on commit 296c58b) the peak is 80.21 dB at -0.92 dBFS (single records 79.69
-dB to 80.74 dB), with HD2 to HD5 at -94.7, -94.0, -95.3 and -91.5 dBc, and
-the bench took 167 s of CPU time for its block benches.
+ratios of each side, the stage-1 offset and pole, both comparators'
+offsets, cmp1's dither step, each stage's settling error, the stage-1 fit's
+residual as white error, the measured swing as a clip, and kT/C plus
+amplifier noise as seeded white noise. The stage-1 pole is the one that
+makes the model's own stage-1 update reproduce the block bench's fitted a,
+so that ota1's finite-gain leak, which the model adds apart, is not
+counted twice (1.00073 at tt against a fitted 1.00061 on the extracted
+core). kT/C is referred as 4kT (Cs + Ctop) / Cs^2 with Cs at the MIM
+density that the capacitor bench measures at the corner (2.00 fF/um2 at
+tt, 1.78 fF/um2 at ff_hot). The amplifier noise is an estimate from
+`.noise` of each amplifier closed with its feedback factor, because
+ngspice has no periodic noise analysis, referred to the input through the
+same top plate, and the in-band noise is integrated from 62.5 Hz, the
+lowest bin that the SNDR keeps, to 2 kHz. Each level of the sweep is the
+mean in-band noise of 8 seeded records of 8192 fs1 cycles with the tone at
+343.75 Hz (bin 11), so that HD3 and HD5 fall in band, and the peak is
+taken on those means within the input range of 0.9 FS. Corners and samples
+draw seeds of their own. The model calibrates from 8 start frames, keeps
+the first frame's code, and prints the SNDR that the worst landing loses
+at the peak level against the best code (`cal_loss`).
 
 The model was run on the input of the recorded transistor sine run by
 `make model-vs-sine`, with the tt block benches on the same netlist and
