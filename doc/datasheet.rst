@@ -127,8 +127,8 @@ CAL_DONE rises, and READY follows 16 fs1 cycles later. The registers that
 serve only the calibration sit behind one clock gate
 (``sky130_fd_sc_hd__dlclkp``) that closes when CAL_DONE rises. The dither
 step through ``antrate_dither`` (``dither_run``, schematic, 0.244 V at
-ss_hot to 0.312 V at ss_cold in the CI runs of commits 4bd3f8a and
-296c58b) lies within
+ss_hot to 0.312 V at ss_cold in the CI runs of commits 296c58b and
+8a213f7) lies within
 4 mV of the step that the model's comparator bench measures with the
 references applied straight to the dither pair. The sequence's constants
 are listed below.
@@ -174,9 +174,9 @@ that the whole-circuit runs load is that of the first start frame.
 ==============
 
 The figures below were printed by the named benches in one ``bash .ci/run``
-on a fresh clone with an empty HOME (commit 296c58b, 2026-12-24; ``signoff
-run`` of ``signoff/antrate.toml`` and ``signoff/antrate_core.toml``, both
-ending in SIGNOFF PASS), with mismatch off unless a row says so. The
+on a fresh clone with an empty HOME (commit 8a213f7, 2026-12-25, on two
+cores; ``signoff run`` of ``signoff/antrate.toml`` and
+``signoff/antrate_core.toml``, both ending in SIGNOFF PASS), with mismatch off unless a row says so. The
 limits are the specification's. "Extracted" means ota1 and int1 from their
 drawn layout with the wiring capacitance that Magic extracted (no wire
 resistance) and every other cell from its schematic, "schematic" every cell
@@ -195,19 +195,25 @@ sample.
      - Source, bench
    * - sndr_peak
      - at least 72 dB (stretch 80)
-     - 78.66 dB (ff_hot) to 80.74 dB (ss_cold), each at -0.92 dBFS
+     - 78.26 dB (ff_hot) to 80.71 dB (ss_cold), each at -0.92 dBFS
        (0.9 FS), on the mean of 8 records a level
      - all four
      - model, ``model``
    * - sndr_mismatch
      - at least 72 dB
-     - 79.92 dB to 80.21 dB
+     - 79.29 dB to 79.99 dB
      - tt, 8 samples
      - model, ``model``
    * - calibration_cycles
      - at most 4096
-     - 4066 (codes 118 to 122 at the corners, 117 to 124 in the
-       samples)
+     - 4066 (codes 117 to 124 from the first start frame at the
+       corners, 119 to 124 in the samples)
+     - all four
+     - model with the bit-true LMS, ``model``
+   * - cal_loss (project row)
+     - at most 0.5 dB
+     - 0.059 dB (tt) to 0.199 dB (ff_hot); codes 115 to 124 over the 8
+       start frames at the corners
      - all four
      - model with the bit-true LMS, ``model``
    * - q2_suppression
@@ -217,27 +223,27 @@ sample.
      - model with ideal stages, ``model_ideal``
    * - model_agreement
      - at most 1% FS
-     - 0.0356% (ss_hot) to 0.0614% (ff_hot)
+     - 0.0110% (ss_hot) to 0.0531% (ff_hot)
      - all four
      - model against extracted, ``top_dc``
    * - dc_mean
      - at most 2% FS
-     - 0.0294% (ss_cold) to 0.0356% (tt)
+     - 0.0174% (ss_cold) to 0.0522% (tt)
      - all four
      - ``top_dc``, extracted
    * - dc_mean_mismatch
      - at most 2% FS
-     - 0.0213% to 0.3838%
+     - 0.0030% to 0.3757%
      - tt, 4 samples
      - ``top_dc``, extracted
    * - main_typical
      - at most 2% FS
-     - 0.5017%
+     - 0.5198%
      - tt
      - ``top_dc``, extracted
    * - win_rms_all (project row)
      - at most 2% FS
-     - 0.5017% (tt) to 0.5945% (ff_hot)
+     - 0.5193% (ss_hot) to 0.5791% (ff_hot)
      - all four
      - ``top_dc``, extracted
    * - decisions (project row)
@@ -297,7 +303,7 @@ sample.
      - ``dither_run``, schematic
    * - lms_bench
      - 0 failures
-     - 0 (2 listed misses of the best code, in the text below)
+     - 0 (17 listed misses of 288 runs, in section 4)
      - logic
      - ``lms``, Icarus
    * - lms_cycles
@@ -317,28 +323,36 @@ sample.
      - ``flow``, OpenROAD
    * - setup_slack
      - at least 0 ns
-     - 288.06 ns (slow; fast 290.91 ns)
+     - 287.92 ns (slow; fast 290.85 ns)
      - sky130hd slow and fast
      - ``flow``, OpenROAD
    * - hold_slack
      - at least 0 ns
-     - 0.116 ns (fast; slow 0.583 ns), after 0.1 ns of hold
+     - 0.131 ns (fast; slow 0.622 ns), after 0.1 ns of hold
        uncertainty
      - sky130hd slow and fast
      - ``flow``, OpenROAD
    * - logic_current_convert (project row)
      - at most 3 uA
-     - 2.155 uA (3.879 uW at 1.8 V)
+     - 2.333 uA (4.200 uW at 1.8 V)
      - tt_025C_1v80
-     - ``flow``, gate-level activity of the routed logic, OpenSTA
+     - ``flow``, activity of a timed gate-level run of the routed logic
+       (its SDF at tt, every delay annotated), OpenSTA
    * - logic_current_cal (project row)
      - at most 15 uA
-     - 12.931 uA (23.276 uW at 1.8 V)
+     - 14.052 uA (25.293 uW at 1.8 V)
      - tt_025C_1v80
-     - ``flow``, gate-level activity of the routed logic, OpenSTA
+     - ``flow``, activity of a timed gate-level run of the routed logic
+       (its SDF at tt, every delay annotated), OpenSTA
+   * - logic_word_mismatches (project row)
+     - 0
+     - 0 of 1024 words converting and 2048 calibrating
+     - tt_025C_1v80
+     - ``flow``, the routed netlist's Y in the timed run against the
+       bit-true combiner
    * - logic_cell_area (project row)
      - at most 30000 um2
-     - 22931 um2 on a die of 54688 um2, 292 registers
+     - 24762 um2 on a die of 57351 um2, 321 registers
      - layout
      - ``flow``, OpenROAD
    * - core_settling (``antrate_core``)
@@ -355,25 +369,33 @@ sample.
 The drawn cells pass DRC in Magic and KLayout, match their schematics in
 netgen (``antrate_ota1`` 21 devices, ``antrate_int1`` 78, ``antrate_core`` 99),
 and carry 533 fF, 914 fF and 1448 fF of extracted wiring capacitance.
-Antenna and density rules were not run on the core. The planted faults were
-caught: ``startup_open`` (the start-up injector's drain on a mistyped net) by
-``bias_start``; ``core_seam_swap`` (the summing-node tracks crossed at the seam
-between the drawn leaves) by LVS of ``antrate_core``; ``dither_pair_length``
-(cmp1's dither pair 5 um long instead of 0.5 um) by ``sndr_peak``, because
-the step falls below 1 mV, the model's calibration walks g to code 0 and
-the SNDR falls to 64.41 dB at tt and 67.44 dB at most at the other corners; and ``lms_sign_reversed`` (the LMS update's
-sign reversed) by ``lms_bench``, with 24 failed checks.
+Antenna and density rules were not run on the core. The planted faults
+were caught in the same CI run: ``startup_open`` (the start-up injector's
+drain on a mistyped net) by ``bias_start``, 40 us at every corner;
+``core_seam_swap`` (the summing-node tracks crossed at the seam between the
+drawn leaves) by LVS of ``antrate_core``; ``dither_pair_length`` (cmp1's
+dither pair 5 um long instead of 0.5 um) by ``sndr_peak``, because the
+dither step collapses (0.8 mV at tt, 5.5 mV at the slow corners and
+11.7 mV at ff_hot, against 0.244 V to 0.312 V), the model's calibration
+lands at codes 0 to 28 from the first start frame, and the SNDR falls to
+64.76 dB (tt) to 66.96 dB (ss_hot), under the limit at every corner; and
+``lms_sign_reversed`` (the LMS update's sign reversed) by ``lms_bench``,
+with 576 failed checks.
 
 The model takes each level's in-band noise as the mean of 8 seeded
 records of 8192 fs1 cycles, with the tone at 343.75 Hz so that HD3 and HD5
-fall in band, and the peak within the input range of 0.9 FS. The single
-records of the peak level spread over about 1 dB (79.69 dB to 80.74 dB at
-tt). The stretch row of 80 dB is missed at ff_hot (78.66 dB) and met at
-the other corners by at most 0.74 dB. At the peak HD2 to HD5 lie at -90.7
-dBc (HD5 at ff_hot) or lower. The planted fault ``dither_pair_length``
-now brings ``sndr_peak`` to 68.33 dB at ff_hot and 69.77 dB at tt, under the
-limit, and to 73.20 dB and 77.62 dB at the two slow corners, and
-``lms_sign_reversed`` gives 144 failed checks.
+fall in band, and the peak within the input range of 0.9 FS. It carries
+the drawn core's stage-1 pole (1.00065 at ss_hot to 1.00084 at ff_hot,
+which reproduce the fitted a of 1.00052 to 1.00073 less ota1's finite-gain
+leak) and refers kT/C through the
+top plate at the capacitor density of the corner (2.00 fF/um2 at tt, 2.23
+fF/um2 at the slow corners, 1.78 fF/um2 at ff_hot). The single records of
+the peak level spread over about 2 dB (78.39 dB to 80.54 dB at tt). The
+stretch row of 80 dB is met only at ss_cold (80.71 dB) and missed at tt
+(79.49 dB), ss_hot (79.93 dB) and ff_hot (78.26 dB); it stands in
+``signoff/pending``. At the peak HD2 to HD5 lie at -90.45 dBc (HD5 at
+ff_hot) or lower at the corners, and at -89.90 dBc (HD5, sample 7) or
+lower in the samples.
 
 The IP's whole current at 1.8 V and 27 C is the sum of the analog row and
 the logic's rows, listed below.
@@ -388,12 +410,12 @@ the logic's rows, listed below.
      - Whole IP (uA)
    * - Converting
      - 13.30
-     - 2.155
-     - 15.46
+     - 2.333
+     - 15.63
    * - Calibrating
      - 13.30
-     - 12.931
-     - 26.23
+     - 14.052
+     - 27.35
 
 The analog figure was measured converting with the code loaded. The
 analog current while calibrating was not simulated, so the calibrating
@@ -432,12 +454,15 @@ The drawn stage-1 core (``make layout-plot``):
 7. Run time
 ===========
 
-In the CI run of section 5, with both configurations side by side on an
-8-core machine, one run of the ``model`` bench took 202 s to 235 s of CPU
-time for its block benches and about 6 s more for the calibration and the
-sweep, and the eight whole-circuit ``top_dc`` runs (no XSPICE device,
-``trtol`` = 3) 1147 s to 1260 s each, their block benches included. The
-``flow`` bench took 458 s. The whole ``bash .ci/run`` took 38.5 minutes of
-wall time and 15149 s of CPU time (user and system), over the 10000 s that
-keeps it within about 90 minutes on two cores; that figure stands in
-``signoff/pending``. Hosts differ in speed by up to three times.
+In the CI run of section 5, with both configurations side by side on two
+cores (``taskset -c 0,1``) of an 8-core machine that ran one recorded sine
+run on a third core, one run of the ``model`` bench took 70 s to 93 s of
+CPU time for its block benches and about 7 s more for the calibration and
+the sweep, and the eight whole-circuit ``top_dc`` runs (no XSPICE device,
+``trtol`` = 3, the step held to 20 ns) 839 s to 970 s each, reading the
+block figures that the ``model`` run of their corner or sample kept. The
+``flow`` bench took 565 s. The whole ``bash .ci/run`` took 98.2 minutes of
+wall time and 11259 s of CPU time (user and system), under the 12000 s
+that keeps it within about 104 minutes on two cores, but with 741 s left
+for the rows of the redrawn core, which need about 1100 s; that shortfall
+stands in ``signoff/pending``. Hosts differ in speed by up to three times.

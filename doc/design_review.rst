@@ -369,7 +369,9 @@ listed in ``signoff/pending``).
        alone, the comparator bench's window is shorter, and ``top_dc``
        and ``model`` share the block-bench figures of one corner.
      - CI's CPU time and a two-core run stated with each landing (now,
-       section 2.2).
+       section 2.2): 11259 s and 98.2 minutes on two cores in the CI run
+       of commit 8a213f7, which leaves 741 s of the 1100 s that the
+       redrawn core's rows need (listed in ``signoff/pending``).
    * - R48
      - A larger sink overdrive in ota1 would stop stage 1's common-mode
        switches at ss_cold.
@@ -622,8 +624,11 @@ The step count is set by the logic edges and not by the step limit, so
 stage-1 step and moved the fit by less than 1e-4. A ``trtol`` of 4 also
 held at every corner and took 0.945 of the time of 3 at tt. It was not
 taken, because a rare flip of a latch decision, which ngspice's own 7
-showed, cannot be ruled out by one run a corner and would fail CI, and
-CI's time does not need it.
+showed, cannot be ruled out by one run a corner and would fail CI. It
+would save about 400 s of the 7385 s that the eight ``top_dc`` runs took
+in the CI run of commit 8a213f7, about the 359 s that CI lacks for the
+redrawn core's rows; the shorter stage-1 pattern that a small residual on
+the redrawn core allows is the lever kept for them.
 
 Two shorter block benches were tried on the figures that they feed, at
 tt, ss_cold, ss_hot and ff_hot with mismatch off and in mismatch samples 3

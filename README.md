@@ -37,42 +37,46 @@ The signal path, the clock generators and the logic are shown below.
 ## 2. Results
 
 The figures below were printed by the named benches in one `bash .ci/run`
-on a fresh clone with an empty HOME (commit 296c58b, 2026-12-24; `signoff
-run` of `signoff/antrate.toml` and `signoff/antrate_core.toml`, both ending
-in SIGNOFF PASS), with ngspice 45, Icarus Verilog 13, OpenROAD 26Q2 and the
-kit's sky130A models, and with mismatch off unless a row says so. The
-limits are the specification's. "Extracted" means that the stage-1 core,
-`antrate_ota1` and `antrate_int1`, was simulated from its drawn layout with
-the wiring capacitance that Magic extracted (no wire resistance), and every
-other cell from its schematic. "Schematic" means that every cell was
-simulated from its schematic. "Model" means the Python model of
-`model/modulator.py` with parameters that its block benches measured at the
-same corner and sample on the extracted netlist.
+on a fresh clone with an empty HOME (commit 8a213f7, 2026-12-25, on two
+cores; `signoff run` of `signoff/antrate.toml` and
+`signoff/antrate_core.toml`, both ending in SIGNOFF PASS), with ngspice 45,
+Icarus Verilog 13, OpenROAD 26Q2 and the kit's sky130A models, and with
+mismatch off unless a row says so. The limits are the specification's.
+"Extracted" means that the stage-1 core, `antrate_ota1` and `antrate_int1`,
+was simulated from its drawn layout with the wiring capacitance that Magic
+extracted (no wire resistance), and every other cell from its schematic.
+"Schematic" means that every cell was simulated from its schematic. "Model"
+means the Python model of `model/modulator.py` with parameters that its
+block benches measured at the same corner and sample on the extracted
+netlist.
 
 The main figures are listed below. Every row, with its source and run, is
 in the datasheet (`doc/datasheet.rst`, section 5).
 
 | Row | Limit | Figure | Source, bench |
 |---|---|---|---|
-| sndr_peak, worst corner | at least 72 dB | 78.66 dB at ff_hot, -0.92 dBFS, mean of 8 records | model, `model` |
-| sndr_mismatch, worst of 8 samples | at least 72 dB | 79.92 dB (tt, sample 3) | model, `model` |
+| sndr_peak, worst corner | at least 72 dB | 78.26 dB at ff_hot, -0.92 dBFS, mean of 8 records | model, `model` |
+| sndr_mismatch, worst of 8 samples | at least 72 dB | 79.29 dB (tt, sample 7) | model, `model` |
 | q2_suppression | at least 15 dB | 16.85 dB | model with ideal stages, `model_ideal` |
 | calibration_cycles | at most 4096 | 4066 at every corner | model with the bit-true LMS, `model` |
-| model_agreement, worst corner | at most 1% FS | 0.0614% at ff_hot | model against extracted, `top_dc` |
-| dc_mean, worst corner | at most 2% FS | 0.0356% at tt | `top_dc`, extracted |
+| cal_loss (project row), worst corner | at most 0.5 dB | 0.199 dB at ff_hot (codes 115 to 123 over 8 start frames) | model with the bit-true LMS, `model` |
+| model_agreement, worst corner | at most 1% FS | 0.0531% at ff_hot | model against extracted, `top_dc` |
+| dc_mean, worst corner | at most 2% FS | 0.0522% at tt | `top_dc`, extracted |
 | settling, worst corner | at most 1.6 us | 1.132 us at ss_cold | `int1_settle`, extracted |
 | supply_current (analog) | at most 30 uA | 13.30 uA | `idd`, extracted |
-| logic_current_convert, logic_current_cal | at most 3 uA, 15 uA | 2.155 uA, 12.931 uA | `flow`, gate-level activity of the routed logic, OpenSTA at tt_025C_1v80 |
-| logic_cell_area | at most 30000 um2 | 22931 um2 (die 54688 um2) | `flow`, OpenROAD |
-| lms_bench, lms_cycles | 0, at most 4096 | 0 failures (2 listed misses), 4066 cycles | `lms`, Icarus |
-| setup_slack, hold_slack | at least 0 ns | 288.06 ns, 0.116 ns | `flow`, OpenROAD |
+| logic_current_convert, logic_current_cal | at most 3 uA, 15 uA | 2.333 uA, 14.052 uA | `flow`, activity of a timed gate-level run of the routed logic (its SDF at tt, every delay annotated), OpenSTA at tt_025C_1v80 |
+| logic_word_mismatches (project row) | 0 | 0 of 1024 words converting and 2048 calibrating | `flow`, the routed netlist's Y against the combiner |
+| logic_cell_area | at most 30000 um2 | 24762 um2 (die 57351 um2) | `flow`, OpenROAD |
+| lms_bench, lms_cycles | 0, at most 4096 | 0 failures (17 listed misses of 288 runs), 4066 cycles | `lms`, Icarus |
+| setup_slack, hold_slack | at least 0 ns | 287.92 ns, 0.131 ns | `flow`, OpenROAD |
 
-The whole IP draws 15.46 uA at 1.8 V and 27 C while converting (13.30 uA
-analog, 2.155 uA logic) and 26.23 uA while calibrating (the analog figure
+The whole IP draws 15.63 uA at 1.8 V and 27 C while converting (13.30 uA
+analog, 2.333 uA logic) and 27.35 uA while calibrating (the analog figure
 is that of conversion, because `idd` runs with the code loaded). The
-stretch row of 80 dB is missed at ff_hot (78.66 dB), and tt (80.21 dB) and
-ss_hot (80.30 dB) meet it by less than 0.4 dB, now that each level is the
-mean of 8 records.
+stretch row of 80 dB is met only at ss_cold (80.71 dB) and missed at tt
+(79.49 dB), ss_hot (79.93 dB) and ff_hot (78.26 dB), now that the model
+carries the drawn core's stage-1 pole and the kT/C of the top plate at the
+corner's capacitor density; it stands in `signoff/pending`.
 
 ### The model
 
@@ -131,28 +135,32 @@ until the redrawn core is run again.
 ### Run time
 
 The whole-circuit decks integrate with Gear and KLU at `trtol` = 3
-(`.options method=gear klu trtol=3`), with the time step held to 10 ns and
+(`.options method=gear klu trtol=3`), with the time step held to 20 ns and
 without device bypass, and hold no XSPICE device: with the code loaded
 the logic only combines, so CAL and DITH rest low through their pins'
 sources and Y comes from the bit-true combiner, which the Icarus tests hold
 to the RTL. An XSPICE device forces `trtol` = 1 on the whole circuit, and
 ngspice's own 7 flipped one cmp2 decision at tt
 (`doc/failures/whole-circuit-trtol.rst`). Side by side, the deck at
-`trtol` = 3 took 0.80 to 0.84 of the CPU time of the deck at 1.
+`trtol` = 3 took 0.80 to 0.84 of the CPU time of the deck at 1, and the
+step held to 20 ns 0.94 to 0.98 of the time at 10 ns, with every decision
+and stage-1 step kept at every corner (`doc/design_review.rst`, section
+2.2). The model's block benches run once a corner or sample: `top_dc`
+reads the figures that the `model` run of the same header and netlist kept
+in `build/block_figures`.
 
-In the CI run above the configurations ran side by side. The eight
-`top_dc` runs took 1147 s to 1260 s of CPU time each, block benches
-included, the sixteen `model` runs (the twelve rows and the four of the
-planted fault `dither_pair_length`) 202 s to 235 s for their block benches
-and about 6 s more, and the `flow` bench 458 s. The whole `bash .ci/run`
-took 38.5 minutes of wall time and 15149 s of CPU time (user and system) on
-an 8-core machine, over the 10000 s that keeps it within about 90 minutes
-on two cores; the figure stands in `signoff/pending`. With the machine
-saturated the whole-circuit runs took 1.3 to 1.4 times the CPU time that
-they took with four to six runs side by side, and the model's block benches
-twice their time in the CI run of commit 4bd3f8a, because the stage-1
-bench now runs 40 cycles. Hosts differ in speed by up to three times, so
-only ratios measured side by side compare options.
+In the CI run above the configurations ran side by side on two cores
+(`taskset -c 0,1`), while one recorded sine run used a third core of the
+8-core machine. The sixteen `model` runs (the twelve rows and the four of
+the planted fault `dither_pair_length`) took 70 s to 93 s of CPU time each
+for their block benches and about 7 s more, the eight `top_dc` runs 839 s
+to 970 s each for the whole circuit, with the block figures read, and the
+`flow` bench 565 s. The whole `bash .ci/run` took 98.2 minutes of wall
+time and 11259 s of CPU time (11185 s user, 73 s system): under 12000 s,
+but with 741 s left for the rows that the redrawn core will add, which
+need about 1100 s, so it stands in `signoff/pending`. Hosts differ in speed
+by up to three times, so only ratios measured side by side compare
+options.
 
 ### Recorded runs outside CI
 
@@ -164,6 +172,13 @@ These are run by make targets and recorded in `doc/`:
 - `make crossings`: each block's shortest bench at the supply,
   temperature and passive crossings (schematic), every figure met; in
   `doc/crossings.rst`.
+- `make stage1-tolerances`: the stage-1 block bench's fit at the default
+  tolerance and at reltol 1e-5 side by side at tt, on the extracted core
+  and on the schematic. On the extracted core a, b and c agree within
+  1.1e-5 and the white rest within 0.32%, so every model run takes the
+  default tolerance alone; on the schematic a moves by 2.1e-5 and the rest
+  falls from 1.13e-5 FS to 1.53e-6 FS, so the schematic's rest at the
+  default tolerance is numerical; in `doc/failures/stage1-fit-residual.rst`.
 - `make run-time`: the whole-circuit deck with Gear and KLU at ngspice's
   own trtol against the same with device bypass, side by side.
 - `make sine-run`: a -6 dBFS sine at 375 Hz through the whole circuit at
