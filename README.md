@@ -218,10 +218,10 @@ klayout module for `$PYTHON_EXE` where it lacks one. `make main` draws the
 stage-1 core, because the whole circuit simulates its drawn leaves, then
 runs the `top_dc` bench at tt: the model's block benches and calibration,
 then 144 fs1 cycles of the whole circuit at 0.3 FS with that code, decoded.
-It prints nothing until the end. In a fresh clone of commit 9a2de83 with
-an empty HOME it took 18.4 minutes of wall time and 1098 s of CPU time
-on an 8-core machine, and printed the figures of the CI run's tt corner
-(0.0356% and 0.5017% FS, code 119). The project needs these tools on the path: ngspice, Icarus Verilog
+It prints nothing until the end. In a fresh clone of commit 8a213f7 with
+an empty HOME it took 16.8 minutes of wall time and 1010 s of CPU time
+(ngspice on one thread), and printed the figures of the CI run's tt corner (0.0522%
+and 0.5198% FS, code 121). The project needs these tools on the path: ngspice, Icarus Verilog
 (`iverilog`, `vvp`), Magic, netgen and KLayout (for the drawn core's
 checks), OpenROAD and Yosys with OpenROAD-flow-scripts at `$FLOW_HOME` (for
 the logic's flow), and `signoff`, the project's sign-off command. `make
