@@ -317,7 +317,8 @@ listed in ``signoff/pending``).
        the sine run keeps the residual on. The redrawn core is judged by
        its own stage-1 fit.
      - ``tests/test_model.py`` holds the model's a to the fit, and ``make
-       model-vs-sine`` compares with the residual on (now). The fit rows on
+       model-vs-sine`` compares with the residual on (now: 2.51 dB under
+       the sine run of commit 8a213f7, section 2.3). The fit rows on
        the extracted ``antrate_core`` (a within 2e-4 of the schematic's,
        residual at most 3e-5 FS, b1_coupling at most 5e-4) come with the
        redrawn core (later, listed in ``signoff/pending``).
@@ -745,8 +746,62 @@ combiner at the model's calibrated code.
 The transistors lie 4.17 dB under the model's mean, more than the 3 dB
 that the model may leave unexplained. The model with the transistor run's
 own stage-1 fit closes the gap to 2.55 dB, and the transistors' HD2 is the
-largest difference that remains. Its cause is not found yet, and the gap
-stands in ``signoff/pending``.
+largest difference that remains. Its cause was not found in that
+landing.
+
+The run was made again after the fourth review (R41, R43), on the circuits
+and deck of commit 8a213f7 with the whole-circuit step held to 20 ns, and
+``make model-vs-sine`` compared it with a model that carries the stage-1
+pole and, in one column, the stage-1 bench's white residual as the mean of
+8 seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Run
+     - SNDR, code 121 (dB)
+     - Best code
+     - v1 alone (dB)
+     - Decisions, steps off
+     - HD2, HD3, HD4, HD5 (dBc)
+   * - Circuits and deck of commit 8a213f7, code 121 from the model's
+       calibration as ``top_dc`` loads it, ``make sine-run``, 12653 s of
+       CPU time
+     - 79.01
+     - 120 (79.18)
+     - 45.47
+     - 0 and 0, 0
+     - -89.4, -89.0, -85.7, -83.0
+   * - Model on the same input, pole carried, no residual; mean and range
+       over thirteen stage-1 DAC gains in brackets
+     - 78.21 (79.44, 76.10 to 82.29)
+     - 121
+     - 45.07
+     -
+     - -87.2, -91.7, -86.1, -81.6
+   * - Model with the stage-1 bench's residual on, mean and range of 8
+       seeds
+     - 76.50 (73.55 to 78.41)
+     - 122
+     - 45.27
+     -
+     - -83.7, -84.7, -83.2, -81.7
+   * - Model with the stage-1 fit of the transistor run itself
+     - 82.98
+     - 121
+     - 47.31
+     -
+     - -91.2, -91.7, -89.7, -88.2
+
+The model's mean over the DAC gains lies 0.43 dB over the transistors, and
+the model with the residual on 2.51 dB under them, both within 3 dB, so the
+gap no longer stands in ``signoff/pending``. The HD2 of -82.8 dBc of the
+run at 10 ns is -89.4 dBc here. The whole circuit's x1 leaves 1.38e-5 FS
+about its own stage-1 fit where the block bench leaves 1.55e-4 FS about
+its fit, so the bench's residual overstates what the drawn core adds in
+this run; the cause is not known yet, and the redrawn core's fit rows
+(R41) will show it again.
 
 The first run lost part of a DAC step in 30 cycles to latches that changed
 state between strobes (``doc/failures/whole-circuit-latch-step.rst``); with

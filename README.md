@@ -109,28 +109,33 @@ The model was run on the input of the recorded transistor sine run by
 `make model-vs-sine`, with the tt block benches on the same netlist and
 model noise off, because the transient has none. Without noise the 1-bit
 cascade is tonal, and one record's SNDR moves by several dB for a change
-of 1e-4 in a stage gain, so the model is also given as the mean and range
-over thirteen stage-1 DAC gains within 3e-4 of the measured one. The
-figures are listed below (tone 375 Hz, -6 dBFS, 2048 fs1 cycles after 16).
+of 1e-4 in a stage gain, so the model is given as the mean and range over
+thirteen stage-1 DAC gains within 3e-4 of the measured one, and, with the
+stage-1 bench's white residual on, as the mean and range of 8 seeds. The
+figures are listed below (tone 375 Hz, -6 dBFS, 2048 fs1 cycles after 16;
+the transistor run and the model of commit 8a213f7, 2026-12-25).
 
 | Run | SNDR, code 121 | Best code | v1 alone | HD2, HD3, HD4, HD5 (dBc) |
 |---|---|---|---|---|
-| Transistors, extracted core, Gear and KLU, trtol 3 (`make sine-run` with the circuits and deck of commit 296c58b) | 79.70 dB | 121 | 49.75 dB | -82.8, -89.4, -93.0, -87.7 |
-| Model, tt block benches | 87.33 dB | 121 | 45.96 dB | -106.7, -99.2, -94.1, -90.2 |
-| Model, mean (range) over the thirteen DAC gains | 83.87 dB (78.30 dB to 87.45 dB) | | | |
-| Model with the stage-1 fit of the transistor run itself | 82.25 dB | 121 | 48.09 dB | -89.2, -89.2, -92.0, -87.7 |
+| Transistors, extracted core, Gear and KLU, trtol 3, step held to 20 ns (`make sine-run`), 12653 s of CPU time | 79.01 dB | 120 (79.18 dB) | 45.47 dB | -89.4, -89.0, -85.7, -83.0 |
+| Model, tt block benches, stage-1 pole carried, no residual | 78.21 dB | 121 | 45.07 dB | -87.2, -91.7, -86.1, -81.6 |
+| Model, mean (range) over the thirteen DAC gains | 79.44 dB (76.10 dB to 82.29 dB) | | | |
+| Model with the bench's residual on, mean (range) of 8 seeds | 76.50 dB (73.55 dB to 78.41 dB) | 122 | 45.27 dB | -83.7, -84.7, -83.2, -81.7 |
+| Model with the stage-1 fit of the transistor run itself | 82.98 dB | 121 | 47.31 dB | -91.2, -91.7, -89.7, -88.2 |
 
-No decision and no stage-1 step was off by more than 10 mV. The
-transistors lie 4.17 dB under the model's mean, more than the 3 dB that
-the model may leave unexplained, and inside its range. With the stage-1
-update fitted on the transistor run's own x1 (b = 0.50128, c = 0.50129
-against the block bench's 0.50100 and 0.50145) the gap falls to 2.55 dB,
-and the transistors' HD2 of -82.8 dBc, which the model with block-bench
-parameters puts at -106.7 dBc, is the largest single difference. An
-even-order term has no source in the model of a balanced circuit without
-mismatch, and the drawn core's unmirrored wiring (design review R29) is a
-candidate that has not been shown; the gap stands in `signoff/pending`
-until the redrawn core is run again.
+No decision and no stage-1 step was off by more than 10 mV. The model
+lies 0.43 dB over the transistors as the mean over the DAC gains, and
+2.51 dB under them with the bench's residual on (standard deviation 1.72
+dB over the seeds), both within the 3 dB that the model may leave
+unexplained. The transistors lie above every seed's figure, because the
+whole circuit's x1 leaves a residual of 1.38e-5 FS about its own stage-1
+fit (a = 1.00054, b = 0.50133, c = 0.50138), where the stage-1 block bench
+leaves 1.55e-4 FS about its fit (a = 1.00061, b = 0.50100, c = 0.50145):
+the bench's residual overstates what the drawn core adds in this run, and
+why is not yet known. The redrawn core's stage-1 rows will show it again.
+At commit 296c58b, with the step held to 10 ns and a model without the
+stage-1 pole, the same run decoded 79.70 dB with HD2 at -82.8 dBc, 4.17 dB
+under that model's mean (`doc/design_review.rst`, section 2.3).
 
 ### Run time
 
@@ -182,16 +187,14 @@ These are run by make targets and recorded in `doc/`:
 - `make run-time`: the whole-circuit deck with Gear and KLU at ngspice's
   own trtol against the same with device bypass, side by side.
 - `make sine-run`: a -6 dBFS sine at 375 Hz through the whole circuit at
-  tt (extracted ota1 and int1, the circuits and deck of commit 296c58b,
-  Gear and KLU at trtol 3), 2048 fs1 cycles after 16, decoded by the
-  bit-true combiner at fs2: 79.70 dB at code 121, which the model of the
-  commit before (235069d) calibrated and which is also the best code
-  (79.67 dB and 79.57 dB at codes 120 and 119, which the model of commit
-  296c58b gives in its own bench and in `top_dc`), HD2
-  to HD5 at -82.8, -89.4, -93.0 and -87.7 dBc, and no decision and no
-  stage-1 step off by more than 10 mV; 11794 s of CPU time. `make
-  model-vs-sine` then runs the model on the same input (the table above).
-  Earlier sine runs are in the design review's recorded runs
+  tt (extracted ota1 and int1, the circuits and deck of commit 8a213f7,
+  Gear and KLU at trtol 3, the step held to 20 ns), 2048 fs1 cycles after
+  16, decoded by the bit-true combiner at fs2: 79.01 dB at code 121, the
+  code of the model's calibration in `top_dc` at tt, and 79.18 dB at the
+  best code, 120; HD2 to HD5 at -89.4, -89.0, -85.7 and -83.0 dBc; no
+  decision and no stage-1 step off by more than 10 mV; 12653 s of CPU
+  time. `make model-vs-sine` then runs the model on the same input (the
+  table above). Earlier sine runs are in the design review's recorded runs
   (`doc/design_review.rst`, section 2), with `make hold-never-tracks`.
 - `signoff sim benches/records.toml top_dc_trtol1`: the whole-circuit
   deck at trtol 1 (which an XSPICE device forces) beside `top_dc` at its
