@@ -799,8 +799,8 @@ the model with the residual on 2.51 dB under them, both within 3 dB, so the
 gap no longer stands in ``signoff/pending``. The HD2 of -82.8 dBc of the
 run at 10 ns is -89.4 dBc here. The whole circuit's x1 leaves 1.38e-5 FS
 about its own stage-1 fit where the block bench leaves 1.55e-4 FS about
-its fit, so the bench's residual overstates what the drawn core adds in
-this run; the cause is not known yet, and the redrawn core's fit rows
+its fit, so the bench's residual appears to overstate what the drawn core
+adds in this run; the cause is not known yet, and the redrawn core's fit rows
 (R41) will show it again.
 
 The first run lost part of a DAC step in 30 cycles to latches that changed

@@ -91,9 +91,9 @@ amplifier noise as seeded white noise. The stage-1 pole is the one that
 makes the model's own stage-1 update reproduce the block bench's fitted a,
 so that ota1's finite-gain leak, which the model adds apart, is not
 counted twice (1.00073 at tt against a fitted 1.00061 on the extracted
-core). kT/C is referred as 4kT (Cs + Ctop) / Cs^2 with Cs at the MIM
-density that the capacitor bench measures at the corner (2.00 fF/um2 at
-tt, 1.78 fF/um2 at ff_hot). The amplifier noise is an estimate from
+core, `model` bench in the CI run above). kT/C is referred as 4kT (Cs +
+Ctop) / Cs^2 with Cs at the MIM density that the capacitor bench measures
+at the corner (2.00 fF/um2 at tt, 1.78 fF/um2 at ff_hot, same runs). The amplifier noise is an estimate from
 `.noise` of each amplifier closed with its feedback factor, because
 ngspice has no periodic noise analysis, referred to the input through the
 same top plate, and the in-band noise is integrated from 62.5 Hz, the
@@ -127,14 +127,14 @@ No decision and no stage-1 step was off by more than 10 mV. The model
 lies 0.43 dB over the transistors as the mean over the DAC gains, and
 2.51 dB under them with the bench's residual on (standard deviation 1.72
 dB over the seeds), both within the 3 dB that the model may leave
-unexplained. The transistors lie above every seed's figure, because the
-whole circuit's x1 leaves a residual of 1.38e-5 FS about its own stage-1
-fit (a = 1.00054, b = 0.50133, c = 0.50138), where the stage-1 block bench
-leaves 1.55e-4 FS about its fit (a = 1.00061, b = 0.50100, c = 0.50145):
-the bench's residual overstates what the drawn core adds in this run, and
-why is not yet known. The redrawn core's stage-1 rows will show it again.
+unexplained. The transistors lie above every seed's figure. The whole
+circuit's x1 leaves a residual of 1.38e-5 FS about its own stage-1 fit
+(a = 1.00054, b = 0.50133, c = 0.50138), where the stage-1 block bench
+leaves 1.55e-4 FS about its fit (a = 1.00061, b = 0.50100, c = 0.50145),
+so the bench's residual appears to overstate what the drawn core adds in
+this run; why is not yet known. The redrawn core's stage-1 rows will show it again.
 At commit 296c58b, with the step held to 10 ns and a model without the
-stage-1 pole, the same run decoded 79.70 dB with HD2 at -82.8 dBc, 4.17 dB
+stage-1 pole, the run on the same input decoded 79.70 dB with HD2 at -82.8 dBc, 4.17 dB
 under that model's mean (`doc/design_review.rst`, section 2.3).
 
 ### Run time
