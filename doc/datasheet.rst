@@ -465,4 +465,7 @@ block figures that the ``model`` run of their corner or sample kept. The
 wall time and 11259 s of CPU time (user and system), under the 12000 s
 that keeps it within about 104 minutes on two cores, but with 741 s left
 for the rows of the redrawn core, which need about 1100 s; that shortfall
-stands in ``signoff/pending``. Hosts differ in speed by up to three times.
+stands in ``signoff/pending``. A second ``bash .ci/run`` on a fresh clone
+of commit d6fe857, which changed only documents, on all eight cores with
+nothing else running, printed the same 34 figures in 24.2 minutes and
+10057 s of CPU time. Hosts differ in speed by up to three times.

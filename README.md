@@ -163,7 +163,10 @@ to 970 s each for the whole circuit, with the block figures read, and the
 `flow` bench 565 s. The whole `bash .ci/run` took 98.2 minutes of wall
 time and 11259 s of CPU time (11185 s user, 73 s system): under 12000 s,
 but with 741 s left for the rows that the redrawn core will add, which
-need about 1100 s, so it stands in `signoff/pending`. Hosts differ in speed
+need about 1100 s, so it stands in `signoff/pending`. A second `bash
+.ci/run` on a fresh clone of commit d6fe857, which changed only documents,
+on all eight cores with nothing else running, printed the same 34 figures
+in 24.2 minutes and 10057 s of CPU time. Hosts differ in speed
 by up to three times, so only ratios measured side by side compare
 options.
 
