@@ -115,7 +115,7 @@ ss_hot (1.7 V, 85 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
 At the release of RST_N with G_LOAD_EN low, the logic asserts CAL, which
 shorts the stage-1 sampling inputs to VCM, and dithers cmp1 through
 ``antrate_dither``, which puts cmp1's second input pair on VREFP and VREFN
-in the order of a 15-bit LFSR bit (0.3 V at cmp1's input). The sequence
+in the order of a 15-bit LFSR bit. The sequence
 starts at the first CLK1 rise that the logic sees after the release, so the
 LMS sees the same fs2 phase of every fs1 frame whatever the phase of the
 reset. After 64 fs1 cycles for the integrators to recover from power-up,
@@ -126,12 +126,15 @@ rise. With G_LOAD_EN high the loaded code is used at once, CAL stays low,
 CAL_DONE rises, and READY follows 16 fs1 cycles later. The registers that
 serve only the calibration sit behind one clock gate
 (``sky130_fd_sc_hd__dlclkp``) that closes when CAL_DONE rises. The dither
-step through ``antrate_dither`` (``dither_run``, schematic, 0.244 V at
+step depends on the edge of cmp1's strobe. ``dither_run`` and the model's
+comparator bench strobe cmp1 from a pulse with 2 ns edges. In
+``dither_run`` the step through ``antrate_dither`` (schematic, 0.244 V at
 ss_hot to 0.312 V at ss_cold in the CI runs of commits 296c58b and
-8a213f7) lies within
-4 mV of the step that the model's comparator bench measures with the
-references applied straight to the dither pair. The sequence's constants
-are listed below.
+8a213f7) lies within 4 mV of the step that the comparator bench measures
+with the references applied straight to the dither pair. Strobed by
+``antrate_clkgen`` at its loads in ``antrate_afe``, cmp1's step is
+smaller, so the model's dither step is larger than the modulator's. The
+sequence's constants are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +301,10 @@ sample.
      - ``nonoverlap``, schematic
    * - dither_step_pos, dither_step_neg (project rows)
      - 0.22 V to 0.38 V
-     - 0.244 V (ss_hot) to 0.312 V (ss_cold)
+     - 0.244 V (ss_hot) to 0.312 V (ss_cold), cmp1 strobed from a pulse
+       with 2 ns edges; strobed by ``antrate_clkgen`` as in
+       ``antrate_afe``, the step fails 0.22 V at ss_hot and sits on it at
+       ff_hot
      - all four
      - ``dither_run``, schematic
    * - lms_bench

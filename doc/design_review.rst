@@ -388,6 +388,13 @@ listed in ``signoff/pending``).
      - The calibration is judged by the SNDR that its worst landing costs.
      - Project row ``cal_loss`` (at most 0.5 dB, model, every corner) and
        the ``lms`` bench's listed misses (now).
+   * - R50
+     - The dither rows strobe cmp1 from a 2 ns pulse; strobed by
+       ``antrate_clkgen`` in ``antrate_afe``, the step fails 0.22 V at
+       ss_hot.
+     - Low
+     - The datasheet states both strobes.
+     - None; the datasheet states it (sections 4 and 5).
 
 2. Recorded runs
 ================
