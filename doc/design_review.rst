@@ -389,8 +389,8 @@ listed in ``signoff/pending``).
      - Project row ``cal_loss`` (at most 0.5 dB, model, every corner) and
        the ``lms`` bench's listed misses (now).
    * - R50
-     - The dither rows strobe cmp1 from a 2 ns pulse; strobed by
-       ``antrate_clkgen`` in ``antrate_afe``, the step fails 0.22 V at
+     - ``dither_run`` strobes cmp1 from a pulse with 2 ns edges; strobed
+       by ``antrate_clkgen`` in ``antrate_afe``, the step fails 0.22 V at
        ss_hot.
      - Low
      - The datasheet states both strobes.
